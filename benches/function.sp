@@ -1,0 +1,50 @@
+vitrim function: wake, then 0.8 nApp at 200 Hz on 0.5 nA DC through the Randles source
+* Default codes (tz = 8, fc = 17 for a 10 Hz cutoff). en_req rises at 20 us; the tone starts at
+* 3 ms, after the wake sequence, and is measured over one period from 8 ms.
+.param tzcode=8 fccode=17 twake=20u
+.include benches/include/supplies.sp
+.include benches/include/randles.sp
+.include benches/include/codes.sp
+.include benches/include/wake.sp
+.model wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vitrim_wake.vvp"]
+.include benches/include/dut.sp
+
+* signal: 0.5 nA DC leakage and 0.4 nA peak at 200 Hz, a Norton source across the cell
+isig vref iin dc 0 sin(0.5n 0.4n 200 3m)
+
+.tran 1u 13m 0 4u
+.control
+set wr_singlescale
+save v(vout) v(vref) v(xdut.vx) v(iin) v(pre) v(fast) v(en)
+run
+let out = v(vout) - v(vref)
+let phase = 2*pi*200*(time - 3m)
+let cs = out*sin(phase)
+let cc = out*cos(phase)
+let c2s = out*sin(2*phase)
+let c2c = out*cos(2*phase)
+let c3s = out*sin(3*phase)
+let c3c = out*cos(3*phase)
+meas tran s1 integ cs from=8m to=13m
+meas tran k1 integ cc from=8m to=13m
+meas tran s2 integ c2s from=8m to=13m
+meas tran k2 integ c2c from=8m to=13m
+meas tran s3 integ c3s from=8m to=13m
+meas tran k3 integ c3c from=8m to=13m
+meas tran mean_tone integ out from=8m to=13m
+meas tran mean_rest integ out from=2.5m to=3m
+let vxd = v(xdut.vx) - v(vref)
+meas tran vx_max max vxd from=8m to=13m
+meas tran vx_min min vxd from=8m to=13m
+* fourier coefficients over one 5 ms period: a = (2/T) * integral
+let h1 = 2/5m*sqrt(s1^2 + k1^2)
+let h2 = 2/5m*sqrt(s2^2 + k2^2)
+let h3 = 2/5m*sqrt(s3^2 + k3^2)
+let tz_gohm = h1/0.4n/1e9
+let thd_pct = 100*sqrt(h2^2 + h3^2)/h1
+let dc_shift_mv = 1000*(mean_tone/5m - mean_rest/0.5m)
+let vx_hi_v = vx_max
+let vx_lo_v = vx_min
+print tz_gohm thd_pct dc_shift_mv vx_hi_v vx_lo_v
+.endc
+.end

@@ -1,0 +1,34 @@
+vitrim settle: wake from a long power-down at the 10 Hz cutoff code
+* The run starts from the power-down operating point with iin at rest (no .ic), so the
+* double layer holds whatever power-down left on it. en_req rises at 50 us.
+.param tzcode=8 fccode=17 twake=50u
+.include benches/include/supplies.sp
+.include benches/include/randles.sp
+.include benches/include/codes.sp
+.include benches/include/wake.sp
+.model wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vitrim_wake.vvp"]
+.include benches/include/dut.sp
+isig vref iin dc 0
+
+.tran 1u 3m 0 4u
+.control
+save v(vout) v(vref) v(iin) v(pre) v(fast) v(ok) v(xdut.vx)
+run
+let err = abs(v(vout) - v(vref))
+meas tran err_end find err at=3m
+meas tran t_last when err=10m cross=last
+meas tran t_ok when v(ok)=0.6 rise=1
+meas tran t_pre when v(pre)=0.6 fall=1
+meas tran t_fast when v(fast)=0.6 fall=1
+* settled means inside 10 mV from the last crossing on; still outside at the end is no settling
+if err_end < 10m
+  let t_settle_ms = (t_last - 50u)*1000
+else
+  let t_settle_ms = 1000
+end
+let t_ok_us = (t_ok - 50u)*1e6
+let t_pre_end_ms = (t_pre - 50u)*1000
+let t_fast_end_ms = (t_fast - 50u)*1000
+print t_settle_ms t_ok_us t_pre_end_ms t_fast_end_ms
+.endc
+.end

@@ -1,0 +1,41 @@
+vitrim supply: enabled current at the typical corner, and power-down current
+* vdd ramps up with vddd absent (the macro must stay off), then vddd comes up with en low,
+* then en is high from 0.5 ms to 1 ms, then low again. Currents are averages over a window
+* of the transient (never from .op), summed over vdd and the macro's vddd pins.
+.param tzcode=8 fccode=17 precharge=0 fastmode=0
+vdd_src  vdd_s  0 pwl(0 0 10u {vdd})
+rdd      vdd_s  vdd 0.5
+vddd_src vddd_s 0 pwl(0 0 200u 0 210u {vddd})
+rddd     vddd_s vddd 1
+vref_src vref_s 0 pwl(0 0 10u {vdd/2})
+rref     vref_s vref 100
+cref     vref   0 100p
+cload    vout   0 10p
+.include benches/include/randles.sp
+.include benches/include/codes.sp
+ven   ens   0 pwl(0 0 500u 0 500.01u {vddd} 1m {vddd} 1.00001m 0)
+vpre  pres  0 0
+vfast fasts 0 0
+ren   ens   en   1k
+rpre  pres  pre  1k
+rfast fasts fast 1k
+cok   ok    0    20f
+.include benches/include/dut.sp
+isig vref iin dc 0
+
+.tran 0.5u 1.5m 0 2u
+.control
+save i(vdd_src) i(vddd_src) i(vref_src)
+run
+let itot = -(i(vdd_src) + i(vddd_src))
+meas tran q_novddd integ itot from=150u to=200u
+meas tran q_off integ itot from=400u to=500u
+meas tran q_on integ itot from=900u to=1m
+meas tran q_after integ itot from=1.4m to=1.5m
+let ipd_novddd_na = q_novddd/50u*1e9
+let ipd_before_na = q_off/100u*1e9
+let idd_ua = q_on/100u*1e6
+let ipd_after_na = q_after/100u*1e9
+print idd_ua ipd_before_na ipd_after_na ipd_novddd_na
+.endc
+.end

@@ -1,0 +1,128 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota_in (A1): two-stage Miller OTA, PMOS input, NMOS mirror load, NMOS common-source second stage.
+Bias: 0.5 uA sunk from ib by the bias block; diode MB mirrors it (tail 16x = 8 uA, second stage 28x = 14 uA).
+Contains Cf (out to inn). Not unity-gain stable by design: it runs at noise gain >= 20 (own input capacitance).
+Power-down (en_h = 0): MPU pulls the PMOS gates (ib) to vdd, MD1/MD2 pull the NMOS gates (d1, o1) to vss.} -400 -760 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -550 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -500 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -450 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 -400 0 0 {name=p5 lab=out}
+C {iopin.sym} -400 -350 0 0 {name=p6 lab=ib}
+C {ipin.sym} -400 -300 0 0 {name=p7 lab=en_h}
+C {iopin.sym} -400 -250 0 0 {name=p8 lab=cf}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MB l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=ib}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
+T {bias diode, 0.5 uA unit (5/4 u); L = 4 u for mirror accuracy} 50 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MT l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} 320 -370 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 320 -400 0 1 {name=l8 lab=vdd}
+T {tail 8 uA = 16 units: gm1 ~ 95 uS (weak inversion)} 350 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M7 l=4u w=140u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=ib}
+C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=out}
+C {lab_pin.sym} 620 -400 0 1 {name=l12 lab=vdd}
+T {second-stage load 14 uA = 28 units; L = 4 u for ro (A0 >= 100 dB)} 650 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MPU l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -430 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 880 -400 0 0 {name=l14 lab=en_h}
+C {lab_pin.sym} 920 -370 0 1 {name=l15 lab=ib}
+C {lab_pin.sym} 920 -400 0 1 {name=l16 lab=vdd}
+T {power-down: PMOS gates (ib) to vdd; minimum size} 950 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=MIP l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1180 -400 0 0 {name=l18 lab=en_h}
+C {lab_pin.sym} 1220 -370 0 1 {name=l19 lab=enb}
+C {lab_pin.sym} 1220 -400 0 1 {name=l20 lab=vdd}
+T {local inverter en_h -> enb; minimum size} 1250 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=3.6u w=700u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l21 lab=tail}
+C {lab_pin.sym} -20 -100 0 0 {name=l22 lab=inn}
+C {lab_pin.sym} 20 -70 0 1 {name=l23 lab=d1}
+C {lab_pin.sym} 20 -100 0 1 {name=l24 lab=vdd}
+T {input (-): 2520 um2 for sigma(Vos) (4.5 mV um, pair 0.127 mV);
+W/L = 194 keeps 4 uA in weak inversion (gm/id ~ 24); 1/f corner ~ 3 kHz} 50 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=3.6u w=700u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l25 lab=tail}
+C {lab_pin.sym} 280 -100 0 0 {name=l26 lab=inp}
+C {lab_pin.sym} 320 -70 0 1 {name=l27 lab=o1}
+C {lab_pin.sym} 320 -100 0 1 {name=l28 lab=vdd}
+T {input (+): matched to M1} 350 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RZ w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=o1}
+C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=cz}
+T {Rz ~ 23 kOhm > 1/gm6 (8.5 k): LHP zero near the output pole} 630 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -130 0 1 {name=l31 lab=cz}
+C {lab_pin.sym} 800 -70 0 1 {name=l32 lab=out}
+T {Cc ~ 0.61 pF: gm1/Cc = 2 pi 24 MHz (product; unity-gain crossing ~ 10 MHz)} 830 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CF model=cap_cmim w=8.65e-6 l=8.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -130 0 1 {name=l33 lab=out}
+C {lab_pin.sym} 1000 -70 0 1 {name=l34 lab=cf}
+T {Cf ~ 114 fF: sqrt(2) wn C_in / w_GBW = 115 fF at GBW 24 MHz, Req 1 GOhm, C_in 1 nF,
+less C_dl/A0 (~1 fF) and the out-iin wire coupling Cw4 (2 fF).
+Cf has its own pin (cf, tied to iin at the top) so a loop probe at inn breaks the whole TIA loop} 1030 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3 l=40u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l35 lab=d1}
+C {lab_pin.sym} -20 200 0 0 {name=l36 lab=d1}
+C {lab_pin.sym} 20 230 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l38 lab=vss}
+T {mirror diode: long L (strong inversion, gm3/gm1 ~ 0.15) so its
+7 mV um mismatch adds only 0.07 mV; pole ~ 1 MHz (above the loop crossover)} 50 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M4 l=40u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l39 lab=o1}
+C {lab_pin.sym} 280 200 0 0 {name=l40 lab=d1}
+C {lab_pin.sym} 320 230 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 320 200 0 1 {name=l42 lab=vss}
+T {mirror output, matched to M3} 350 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M6 l=3u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l43 lab=out}
+C {lab_pin.sym} 580 200 0 0 {name=l44 lab=o1}
+C {lab_pin.sym} 620 230 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 620 200 0 1 {name=l46 lab=vss}
+T {second stage, 14 uA: W/L = 6.7 lifts o1 toward d1 (systematic offset -0.1 mV), gm6 ~ 117 uS; L = 3 u for ro} 650 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MD1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l47 lab=d1}
+C {lab_pin.sym} 880 200 0 0 {name=l48 lab=enb}
+C {lab_pin.sym} 920 230 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 920 200 0 1 {name=l50 lab=vss}
+T {power-down: mirror gate to vss} 950 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MD2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l51 lab=o1}
+C {lab_pin.sym} 1180 200 0 0 {name=l52 lab=enb}
+C {lab_pin.sym} 1220 230 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 1220 200 0 1 {name=l54 lab=vss}
+T {power-down: M6 gate to vss} 1250 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MIN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l55 lab=enb}
+C {lab_pin.sym} 1480 200 0 0 {name=l56 lab=en_h}
+C {lab_pin.sym} 1520 230 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1520 200 0 1 {name=l58 lab=vss}
+T {local inverter, NMOS half} 1550 130 0 0 0.2 0.2 {}
+C {capa.sym} 1500 -400 0 0 {name=Cw1 m=1 value=50f}
+C {lab_pin.sym} 1500 -430 0 1 {name=l59 lab=out}
+C {lab_pin.sym} 1500 -370 0 1 {name=l60 lab=vss}
+C {capa.sym} 1700 -400 0 0 {name=Cw2 m=1 value=30f}
+C {lab_pin.sym} 1700 -430 0 1 {name=l61 lab=inn}
+C {lab_pin.sym} 1700 -370 0 1 {name=l62 lab=vss}
+C {capa.sym} 1900 -400 0 0 {name=Cw3 m=1 value=20f}
+C {lab_pin.sym} 1900 -430 0 1 {name=l63 lab=tail}
+C {lab_pin.sym} 1900 -370 0 1 {name=l64 lab=vss}
+C {capa.sym} 2100 -400 0 0 {name=Cw4 m=1 value=2f}
+C {lab_pin.sym} 2100 -430 0 1 {name=l65 lab=out}
+C {lab_pin.sym} 2100 -370 0 1 {name=l66 lab=cf}
+T {wire estimate: out to buffer, precharge and Cf, ~300 um} 1480 -480 0 0 0.2 0.2 {}
+T {wire estimate: inn (iin) ~200 um} 1680 -500 0 0 0.2 0.2 {}
+T {wire estimate: tail across the pair} 1880 -520 0 0 0.2 0.2 {}
+T {wire estimate: out to iin wire coupling (adds to Cf)} 2080 -540 0 0 0.2 0.2 {}

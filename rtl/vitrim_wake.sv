@@ -1,0 +1,66 @@
+// Wake controller for the vitrim macro.
+// It enables the macro on en_req, waits for the bias-good flag ok, and then times the
+// precharge and fast-settle phases and the ready flag from the 32.768 kHz chip clock.
+// All phases count from the first synchronised clock edge that sees ok, so a slow analog
+// start-up shifts the whole sequence instead of eating into it.
+`timescale 1ns / 1ps
+
+module vitrim_wake #(
+    parameter int PRE_CYCLES   = 7,   // 0.21 ms of precharge
+    parameter int FAST_CYCLES  = 33,  // 1.007 ms of fast settle
+    parameter int READY_CYCLES = 66   // 2.014 ms to ready
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en_req,
+    input  logic ok,
+    output logic en,
+    output logic pre,
+    output logic fast,
+    output logic ready
+);
+
+    localparam int CountWidth = $clog2(READY_CYCLES + 1);
+
+    logic [1:0] ok_sync;
+    logic [CountWidth-1:0] count;
+    logic ok_seen;
+
+    // ok comes from the analog domain
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ok_sync <= 2'b00;
+        end else begin
+            ok_sync <= {ok_sync[0], ok & en};
+        end
+    end
+
+    assign ok_seen = ok_sync[1];
+
+    // phase counter, held at zero until ok and saturating at ready
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= '0;
+        end else if (!en_req || !ok_seen) begin
+            count <= '0;
+        end else if (count != CountWidth'(READY_CYCLES)) begin
+            count <= count + 1'b1;
+        end
+    end
+
+    // registered outputs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en    <= 1'b0;
+            pre   <= 1'b0;
+            fast  <= 1'b0;
+            ready <= 1'b0;
+        end else begin
+            en    <= en_req;
+            pre   <= en_req && ok_seen && (count < CountWidth'(PRE_CYCLES));
+            fast  <= en_req && ok_seen && (count < CountWidth'(FAST_CYCLES));
+            ready <= en_req && ok_seen && (count == CountWidth'(READY_CYCLES));
+        end
+    end
+
+endmodule

@@ -1,0 +1,47 @@
+import numpy as np
+import pytest
+
+from vitrim import measure, ngspice, stb
+
+
+def test_top_level_port_moves_to_a_probe_net():
+    text = ngspice.top_level({("xa2", 4): "y_prb"})
+    line = next(line for line in text.split("\n") if line.startswith("xa2"))
+    assert line.split()[4] == "y_prb"
+    assert line.split()[3] == "va"
+
+
+def test_top_level_refuses_an_unknown_instance_or_port():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.top_level({("xnothere", 1): "a"})
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.top_level({("xa2", 40): "a"})
+
+
+def test_read_table_refuses_garbage(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("1 2 3\n4 five 6\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(path, 3)
+    path.write_text("1 2 3\n4 5 6\n")
+    assert ngspice.read_table(path, 3).shape == (2, 3)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(path, 4)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(tmp_path / "missing.txt", 3)
+
+
+def test_tian_probe_on_a_known_loop(tmp_path):
+    # a follower of gain 1000 with a 1 kHz pole and a bilateral feedback network: T0 = 476.2
+    deck = (ngspice.ROOT / "tests" / "cases" / "tian_follower.sp").read_text()
+    ngspice.run(deck, tmp_path, "tian")
+    table = ngspice.read_table(tmp_path / "loop.txt", 4)
+    loop = table[:, 2] + 1j * table[:, 3]
+    assert abs(loop[0]) == pytest.approx(1000 * 0.5 * 20 / 21, rel=0.01)
+    margin, crossover = measure.phase_margin(table[:, 0], loop)
+    assert crossover == pytest.approx(476e3, rel=0.02)
+    assert margin == pytest.approx(90, abs=2)
+
+
+def test_every_loop_has_a_figure():
+    assert set(stb.LOOPS) == set(stb.FIGURES)

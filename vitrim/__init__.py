@@ -1,0 +1,1 @@
+"""Measurement, trim and bench helpers of the vitrim macro."""

@@ -1,0 +1,90 @@
+"""Phase margin of each feedback loop of the macro, by Tian's double injection at one break.
+
+The sign-off tool runs this once for each corner and sample. Each loop is broken at an input
+pin of its amplifier: the top level is read with that pin moved to its own net, and a probe
+(a zero-volt source carrying the injected voltage, and a current source into the driving net)
+joins the two again. The kit's rppd models carry their own parasitic capacitance to the body.
+"""
+
+import sys
+
+import numpy as np
+
+from vitrim import measure, ngspice
+
+# name: (instance, port position, net, bench parameters, Randles source present)
+LOOPS = {
+    "tia": ("xa1", 4, "iin", {"precharge": 0, "fastmode": 0}, True),
+    "fast": ("xa1", 4, "iin", {"precharge": 0, "fastmode": 1}, True),
+    "int": ("xa2", 4, "y", {"precharge": 0, "fastmode": 0}, True),
+    "gm1": ("xa3", 4, "n3", {"precharge": 0, "fastmode": 0}, True),
+    "gm2": ("xa4", 4, "n4", {"precharge": 0, "fastmode": 0}, True),
+    "buf": ("xbuf", 7, "vout", {"precharge": 0, "fastmode": 0}, True),
+    "tia_pre": ("xa1", 4, "iin", {"precharge": 1, "fastmode": 0}, True),
+    "tia_open": ("xa1", 4, "iin", {"precharge": 0, "fastmode": 0}, False),
+}
+PORTS = {"vdd", "vss", "vddd", "vref", "iin", "vout"}
+# figures that the specification's rows read; the others are printed only
+FIGURES = {"tia": "pm_tia_deg", "fast": "pm_fast_deg", "int": "pm_int_deg", "gm1": "pm_gm1_deg",
+           "gm2": "pm_gm2_deg", "buf": "pm_buf_deg", "tia_pre": "pm_tia_pre_deg", "tia_open": "pm_tia_open_deg"}
+
+
+def deck(header, netlist, name):
+    instance, position, net, parameters, randles = LOOPS[name]
+    node = net if net in PORTS else f"xdut.{net}"
+    top = ngspice.top_level({(instance, position): f"{net}_prb"})
+    top = top.replace(".ends vitrim", f"vprb {net} {net}_prb dc 0 ac {{vinj}}\niprb 0 {net} dc 0 ac {{iinj}}\n.ends vitrim")
+    modes = " ".join(f"{key}={value}" for key, value in parameters.items())
+    source = ".include benches/include/randles.sp" if randles else "cpad iin 0 2p"
+    return f"""vitrim stb: loop {name}
+.include {header}
+.include {netlist}
+{top}
+.param tzcode=8 fccode=17 enable=1 {modes} vinj=1 iinj=0
+.include {ngspice.ROOT}/benches/include/supplies.sp
+.include {ngspice.ROOT}/benches/include/codes.sp
+.include {ngspice.ROOT}/benches/include/static_mode.sp
+xdut vdd 0 vddd vref iin vout en pre fast ok tz0 tz1 tz2 tz3 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 vitrim
+{source.replace("benches/", str(ngspice.ROOT) + "/benches/")}
+.control
+set wr_singlescale
+ac dec 20 0.1 1g
+let v1 = v({node})
+let i1 = i(v.xdut.vprb)
+alterparam vinj=0
+alterparam iinj=1
+reset
+ac dec 20 0.1 1g
+let v2 = v({node})
+let i2 = i(v.xdut.vprb)
+let t = -1/(1 - 1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2))
+let tre = real(t)
+let tim = imag(t)
+let f = real(frequency)
+wrdata loop_{name}.txt f tre tim
+.endc
+.end
+"""
+
+
+def loop_margin(table):
+    """(phase margin, crossover) from a written table of frequency, Re T, Im T."""
+    return measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    for name in LOOPS:
+        ngspice.run(deck(header, netlist, name), folder, f"loop_{name}")
+        table = ngspice.read_table(folder / f"loop_{name}.txt", 4)
+        margin, crossover = loop_margin(table[:, [0, 1, 3]])
+        print(f"{FIGURES[name]} = {margin:.3f}")
+        print(f"f_{name}_khz = {crossover / 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,106 @@
+"""Transimpedance trim at 27 C on transistors, then the check at the row's temperature and supply.
+
+Ra = RA0 + STEP * (15 - tz), so the transimpedance at any code follows from one measurement at
+the default code. The code that this law picks is measured with its two neighbours at 27 C and
+the best of the three is kept; that code is then measured at the temperature and supply of the
+run (SIGNOFF_TEMP, SIGNOFF_VDD). Every measurement is an .ac point at 100 Hz with fc = 0, where
+the band-pass is flat to well under 0.1 %.
+"""
+
+import os
+import re
+import sys
+
+from vitrim import ngspice
+
+RA0 = 548e3
+STEP = 11e3
+DEFAULT_CODE = 8
+CODES = range(16)
+TARGET = 1e9
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+LIMIT_PCT = 5.0
+
+
+def ra(code):
+    if code not in CODES:
+        raise ValueError(f"tz code {code} is out of range")
+    return RA0 + STEP * (15 - code)
+
+
+def predicted_code(tz_default):
+    """The code whose Ra brings tz_default (measured at the default code) nearest to TARGET."""
+    if not tz_default > 0:
+        raise ValueError(f"a transimpedance of {tz_default} can't be trimmed")
+    return min(CODES, key=lambda code: abs(tz_default * ra(code) / ra(DEFAULT_CODE) - TARGET))
+
+
+def best_code(measured):
+    """The code, among {code: transimpedance}, nearest to TARGET."""
+    if not measured:
+        raise ValueError("no measurement to choose from")
+    return min(sorted(measured), key=lambda code: abs(measured[code] - TARGET))
+
+
+def error_pct(tz):
+    return 100.0 * abs(tz / TARGET - 1.0)
+
+
+def deck(header, netlist, codes, temp=None, vdd=None):
+    lines = [f"vitrim trim: transimpedance at 100 Hz, tz codes {' '.join(map(str, codes))}",
+             f".include {header}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines += [f".include {netlist}",
+              f".param tzcode={codes[0]} fccode=0 enable=1 precharge=0 fastmode=0"]
+    lines += [f".include {ngspice.ROOT}/benches/include/{name}.sp" for name in ("supplies", "randles", "codes", "static_mode")]
+    lines += [f".include {ngspice.ROOT}/spice/vitrim.spice",
+              "xdut vdd 0 vddd vref iin vout en pre fast ok tz0 tz1 tz2 tz3 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 vitrim",
+              "isig vref iin dc 0 ac 1n", ".control"]
+    for n, code in enumerate(codes):
+        if n:
+            lines += [f"alterparam tzcode={code}", "reset"]
+        lines += ["ac lin 1 100 100", f"let tzcode{code} = mag(v(vout) - v(vref))/1n", f"print tzcode{code}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(header, netlist, folder, codes, name, temp=None, vdd=None):
+    output = ngspice.run(deck(header, netlist, list(codes), temp, vdd), folder, name)
+    found = {}
+    for code in codes:
+        match = re.search(rf"(?m)^\s*tzcode{code}\s*=\s*(\S+)\s*$", output)
+        if not match:
+            raise ngspice.SimulationError(f"run {name} printed no transimpedance at code {code}")
+        found[code] = float(match[1])
+    return found
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+
+    default = measure(header, netlist, folder, [DEFAULT_CODE], "trim_default", TRIM_TEMP, TRIM_VDD)[DEFAULT_CODE]
+    guess = predicted_code(default)
+    near = [code for code in (guess - 1, guess, guess + 1) if code in CODES]
+    tried = measure(header, netlist, folder, near, "trim_search", TRIM_TEMP, TRIM_VDD)
+    code = best_code(tried)
+
+    final = measure(header, netlist, folder, [code], "trim_check", temp, vdd)[code]
+    print(f"pretrim_gohm = {default / 1e9:.5f}")
+    print(f"tz_code = {code}")
+    print(f"tz_trimmed_27c_gohm = {tried[code] / 1e9:.5f}")
+    print(f"tz_gohm = {final / 1e9:.5f}")
+    print(f"tz_err_pct = {error_pct(final):.4f}")
+    print(f"pass = {int(error_pct(final) <= LIMIT_PCT)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
