@@ -1,6 +1,6 @@
 vitrim ac: upper -3 dB edge of the transimpedance with the Randles source
 * Default codes (tz = 8, fc = 17), enabled, precharge and fast off.
-.param tzcode=8 fccode=17 enable=1 precharge=0 fastmode=0
+.param tzcode=8 fccode=17 mode_en=1 mode_pre=0 mode_fast=0
 .include benches/include/supplies.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp

@@ -1,5 +1,5 @@
 vitrim cutoff: low -3 dB edge at fc codes 0, 1 and 255
-.param tzcode=8 fccode=0 enable=1 precharge=0 fastmode=0
+.param tzcode=8 fccode=0 mode_en=1 mode_pre=0 mode_fast=0
 .include benches/include/supplies.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp

@@ -1,7 +1,7 @@
 vitrim dc: output move for +0.9 nA and -0.9 nA of DC electrode leakage (.op)
 * Three operating points. The post script fails the run if ngspice had to fall back to a
 * transient operating point for any of them, and takes the larger move as shift_mv.
-.param tzcode=8 fccode=17 enable=1 precharge=0 fastmode=0 idc=0
+.param tzcode=8 fccode=17 mode_en=1 mode_pre=0 mode_fast=0 idc=0
 .include benches/include/supplies.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp

@@ -1,8 +1,9 @@
 vitrim function: wake, then 0.8 nApp at 200 Hz on 0.5 nA DC through the Randles source
-* Default codes (tz = 8, fc = 17 for a 10 Hz cutoff). en_req rises at 20 us; the tone starts at
-* 3 ms, after the wake sequence, and is measured over one period from 8 ms.
-.param tzcode=8 fccode=17 twake=20u
-.include benches/include/supplies.sp
+* Default codes (tz = 8, fc = 17 for a 10 Hz cutoff). The run starts at power-up (uic), en_req
+* rises at 50 us, the tone starts at 3 ms, after the wake sequence, and is measured over one
+* period from 8 ms.
+.param tzcode=8 fccode=17 twake=50u
+.include benches/include/supplies_ramp.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp
 .include benches/include/wake.sp
@@ -12,7 +13,7 @@ vitrim function: wake, then 0.8 nApp at 200 Hz on 0.5 nA DC through the Randles 
 * signal: 0.5 nA DC leakage and 0.4 nA peak at 200 Hz, a Norton source across the cell
 isig vref iin dc 0 sin(0.5n 0.4n 200 3m)
 
-.tran 1u 13m 0 4u
+.tran 1u 13m 0 4u uic
 .control
 set wr_singlescale
 save v(vout) v(vref) v(xdut.vx) v(iin) v(pre) v(fast) v(en)

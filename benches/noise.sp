@@ -1,5 +1,5 @@
 vitrim noise: input-referred noise current, 1 Hz to 1 kHz, lowest cutoff code (.noise estimate)
-.param tzcode=8 fccode=0 enable=1 precharge=0 fastmode=0
+.param tzcode=8 fccode=0 mode_en=1 mode_pre=0 mode_fast=0
 .include benches/include/supplies.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp

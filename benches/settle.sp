@@ -1,8 +1,8 @@
 vitrim settle: wake from a long power-down at the 10 Hz cutoff code
-* The run starts from the power-down operating point with iin at rest (no .ic), so the
-* double layer holds whatever power-down left on it. en_req rises at 50 us.
+* The run starts at power-up (uic: every node at zero, supplies ramping in 20 us) with en low,
+* so iin comes to rest at vref through the cell with no .ic. en_req rises at 50 us.
 .param tzcode=8 fccode=17 twake=50u
-.include benches/include/supplies.sp
+.include benches/include/supplies_ramp.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp
 .include benches/include/wake.sp
@@ -10,7 +10,7 @@ vitrim settle: wake from a long power-down at the 10 Hz cutoff code
 .include benches/include/dut.sp
 isig vref iin dc 0
 
-.tran 1u 3m 0 4u
+.tran 1u 3m 0 4u uic
 .control
 save v(vout) v(vref) v(iin) v(pre) v(fast) v(ok) v(xdut.vx)
 run

@@ -1,12 +1,15 @@
 vitrim supply: enabled current at the typical corner, and power-down current
 * vdd ramps up with vddd absent (the macro must stay off), then vddd comes up with en low,
 * then en is high from 0.5 ms to 1 ms, then low again. Currents are averages over a window
-* of the transient (never from .op), summed over vdd and the macro's vddd pins.
-.param tzcode=8 fccode=17 precharge=0 fastmode=0
+* of the transient (never from .op, which the run skips with uic), summed over vdd and the
+* macro's vddd pins. Codes are 0 here, since their drivers must not lead vddd.
+.param tzcode=0 fccode=0 mode_pre=0 mode_fast=0
 vdd_src  vdd_s  0 pwl(0 0 10u {vdd})
 rdd      vdd_s  vdd 0.5
+cdd      vdd    0 10n
 vddd_src vddd_s 0 pwl(0 0 200u 0 210u {vddd})
 rddd     vddd_s vddd 1
+cddd     vddd   0 1n
 vref_src vref_s 0 pwl(0 0 10u {vdd/2})
 rref     vref_s vref 100
 cref     vref   0 100p
@@ -23,7 +26,7 @@ cok   ok    0    20f
 .include benches/include/dut.sp
 isig vref iin dc 0
 
-.tran 0.5u 1.5m 0 2u
+.tran 0.5u 1.5m 0 2u uic
 .control
 save i(vdd_src) i(vddd_src) i(vref_src)
 run

@@ -14,14 +14,14 @@ from vitrim import measure, ngspice
 
 # name: (instance, port position, net, bench parameters, Randles source present)
 LOOPS = {
-    "tia": ("xa1", 4, "iin", {"precharge": 0, "fastmode": 0}, True),
-    "fast": ("xa1", 4, "iin", {"precharge": 0, "fastmode": 1}, True),
-    "int": ("xa2", 4, "y", {"precharge": 0, "fastmode": 0}, True),
-    "gm1": ("xa3", 4, "n3", {"precharge": 0, "fastmode": 0}, True),
-    "gm2": ("xa4", 4, "n4", {"precharge": 0, "fastmode": 0}, True),
-    "buf": ("xbuf", 7, "vout", {"precharge": 0, "fastmode": 0}, True),
-    "tia_pre": ("xa1", 4, "iin", {"precharge": 1, "fastmode": 0}, True),
-    "tia_open": ("xa1", 4, "iin", {"precharge": 0, "fastmode": 0}, False),
+    "tia": ("xa1", 4, "iin", {"mode_pre": 0, "mode_fast": 0}, True),
+    "fast": ("xa1", 4, "iin", {"mode_pre": 0, "mode_fast": 1}, True),
+    "int": ("xa2", 4, "y", {"mode_pre": 0, "mode_fast": 0}, True),
+    "gm1": ("xa3", 4, "n3", {"mode_pre": 0, "mode_fast": 0}, True),
+    "gm2": ("xa4", 4, "n4", {"mode_pre": 0, "mode_fast": 0}, True),
+    "buf": ("xbuf", 7, "vout", {"mode_pre": 0, "mode_fast": 0}, True),
+    "tia_pre": ("xa1", 4, "iin", {"mode_pre": 1, "mode_fast": 0}, True),
+    "tia_open": ("xa1", 4, "iin", {"mode_pre": 0, "mode_fast": 0}, False),
 }
 PORTS = {"vdd", "vss", "vddd", "vref", "iin", "vout"}
 # figures that the specification's rows read; the others are printed only
@@ -40,7 +40,7 @@ def deck(header, netlist, name):
 .include {header}
 .include {netlist}
 {top}
-.param tzcode=8 fccode=17 enable=1 {modes} vinj=1 iinj=0
+.param tzcode=8 fccode=17 mode_en=1 {modes} vinj=1 iinj=0
 .include {ngspice.ROOT}/benches/include/supplies.sp
 .include {ngspice.ROOT}/benches/include/codes.sp
 .include {ngspice.ROOT}/benches/include/static_mode.sp

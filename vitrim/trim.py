@@ -55,7 +55,7 @@ def deck(header, netlist, codes, temp=None, vdd=None):
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     lines += [f".include {netlist}",
-              f".param tzcode={codes[0]} fccode=0 enable=1 precharge=0 fastmode=0"]
+              f".param tzcode={codes[0]} fccode=0 mode_en=1 mode_pre=0 mode_fast=0"]
     lines += [f".include {ngspice.ROOT}/benches/include/{name}.sp" for name in ("supplies", "randles", "codes", "static_mode")]
     lines += [f".include {ngspice.ROOT}/spice/vitrim.spice",
               "xdut vdd 0 vddd vref iin vout en pre fast ok tz0 tz1 tz2 tz3 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 vitrim",

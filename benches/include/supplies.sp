@@ -1,8 +1,10 @@
 * supplies, mid-rail reference and the output load
 vdd_src  vdd_s  0 {vdd}
 rdd      vdd_s  vdd 0.5
+cdd      vdd    0 10n
 vddd_src vddd_s 0 {vddd}
 rddd     vddd_s vddd 1
+cddd     vddd   0 1n
 vref_src vref_s 0 {vdd/2}
 * the chip's reference buffer, seen as a 100 Ohm source with its decoupling
 rref     vref_s vref 100

@@ -1,10 +1,11 @@
 * wake controller vitrim_wake (Icarus, through d_cosim; its .model wake_logic is in the deck)
 * driving en, pre and fast;
-* en_req rises at twake, the 32.768 kHz clock and rst_n come through 1 kOhm with 10 ns edges
-vclk  clks  0 pulse(0 {vddd} 3u 10n 10n 15.25u 30.5176u)
+* en_req rises at twake, the 32.768 kHz clock (from 30 us) and rst_n (released at 25 us)
+* come through 1 kOhm with 10 ns edges
+vclk  clks  0 pulse(0 {vddd} 30u 10n 10n 15.25u 30.5176u)
 rclk  clks  clka 1k
 cclk  clka  0 20f
-vrst  rsts  0 pwl(0 0 1u 0 1.01u {vddd})
+vrst  rsts  0 pwl(0 0 25u 0 25.01u {vddd})
 rrst  rsts  rsta 1k
 crst  rsta  0 20f
 vreq  reqs  0 pwl(0 0 {twake} 0 {twake+10n} {vddd})
@@ -14,7 +15,9 @@ cok   ok    0 20f
 awake_in  [clka rsta reqa ok] [clk_d rstn_d req_d ok_d] wake_in
 awake     [clk_d rstn_d req_d ok_d] [en_d pre_d fast_d ready_d] wake_logic
 awake_out [en_d pre_d fast_d ready_d] [en_o pre_o fast_o ready] wake_out
-.model wake_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
+* one threshold at half vddd, as a CMOS input: a band between two thresholds would pass an
+* unknown state on each edge, which the logic counts as a second clock edge
+.model wake_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model wake_out dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
 ren   en_o   en   1k
 rpre  pre_o  pre  1k
