@@ -1,7 +1,9 @@
 vitrim function: wake, then 0.8 nApp at 200 Hz on 0.5 nA DC through the Randles source
-* Default codes (tz = 8, fc = 17 for a 10 Hz cutoff). The run starts at power-up (uic), en_req
-* rises at 50 us, the tone starts at 3 ms, after the wake sequence, and is measured over one
-* period from 8 ms.
+* Default codes (tz = 8, fc = 17 for a 10 Hz cutoff). The run starts at power-up (uic) and
+* en_req rises at 50 us. The tone starts at 4 ms, after the wake sequence, from zero (a sine, so
+* the input has no step), and is measured over one period from 9 ms. dc_shift_mv is the change of
+* vout's mean from the 0.5 ms before the tone to the window; the 10 Hz loop has not settled in
+* either, so it bounds the DC shift only loosely.
 .param tzcode=8 fccode=17 twake=50u
 .include benches/include/supplies_ramp.sp
 .include benches/include/randles.sp
@@ -11,32 +13,32 @@ vitrim function: wake, then 0.8 nApp at 200 Hz on 0.5 nA DC through the Randles 
 .include benches/include/dut.sp
 
 * signal: 0.5 nA DC leakage and 0.4 nA peak at 200 Hz, a Norton source across the cell
-isig vref iin dc 0 sin(0.5n 0.4n 200 3m)
+isig vref iin dc 0 sin(0.5n 0.4n 200 4m)
 
-.tran 1u 13m 0 4u uic
+.tran 1u 14m 0 4u uic
 .control
 set wr_singlescale
 save v(vout) v(vref) v(xdut.vx) v(iin) v(pre) v(fast) v(en)
 run
 let out = v(vout) - v(vref)
-let phase = 2*pi*200*(time - 3m)
+let phase = 2*pi*200*(time - 4m)
 let cs = out*sin(phase)
 let cc = out*cos(phase)
 let c2s = out*sin(2*phase)
 let c2c = out*cos(2*phase)
 let c3s = out*sin(3*phase)
 let c3c = out*cos(3*phase)
-meas tran s1 integ cs from=8m to=13m
-meas tran k1 integ cc from=8m to=13m
-meas tran s2 integ c2s from=8m to=13m
-meas tran k2 integ c2c from=8m to=13m
-meas tran s3 integ c3s from=8m to=13m
-meas tran k3 integ c3c from=8m to=13m
-meas tran mean_tone integ out from=8m to=13m
-meas tran mean_rest integ out from=2.5m to=3m
+meas tran s1 integ cs from=9m to=14m
+meas tran k1 integ cc from=9m to=14m
+meas tran s2 integ c2s from=9m to=14m
+meas tran k2 integ c2c from=9m to=14m
+meas tran s3 integ c3s from=9m to=14m
+meas tran k3 integ c3c from=9m to=14m
+meas tran mean_tone integ out from=9m to=14m
+meas tran mean_rest integ out from=3.5m to=4m
 let vxd = v(xdut.vx) - v(vref)
-meas tran vx_max max vxd from=8m to=13m
-meas tran vx_min min vxd from=8m to=13m
+meas tran vx_max max vxd from=9m to=14m
+meas tran vx_min min vxd from=9m to=14m
 * fourier coefficients over one 5 ms period: a = (2/T) * integral
 let h1 = 2/5m*sqrt(s1^2 + k1^2)
 let h2 = 2/5m*sqrt(s2^2 + k2^2)

@@ -72,14 +72,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M1 l=6u w=300u ng=30 m=1 model
 C {lab_pin.sym} 320 -330 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 280 -300 0 0 {name=l34 lab=inp}
 C {lab_pin.sym} 320 -270 0 0 {name=l35 lab=f1}
-C {lab_pin.sym} 320 -300 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 320 -300 0 0 {name=l36 lab=tail}
 T {input pair, 1.5 uA each, near weak inversion (gm ~32 uS);
-1800 um2 each -> sigma(Vos) 0.15 mV} 340 -390 0 0 0.2 0.2 {}
+1800 um2 each -> sigma(Vos) 0.15 mV. Bulk on the common source: with the well at vdd
+the gate-bulk capacitance (~2 pF) loaded y and set vx = (1 + Cy/C2) va, 19 % low Tz} 340 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=M2 l=6u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 580 -300 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 620 -270 0 0 {name=l39 lab=f2}
-C {lab_pin.sym} 620 -300 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 620 -300 0 0 {name=l40 lab=tail}
 T {matched to M1} 640 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=Mpc1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 0 {name=l41 lab=s1}

@@ -6,10 +6,11 @@ S {}
 E {}
 T {precharge (DR5): while pre_h = 1, 1 MOhm (8 rppd units of 125 kOhm) || 4.6 pF cap_cmim between vo and iin through two hv transmission gates.} 0 -500 0 0 0.3 0.3 {}
 T {TG1 on the vo side (A1 output, low impedance: its size is free); TG2 on the iin side is minimum size: charge kick into iin 0.4 fC (<= 5 fC),} 0 -470 0 0 0.2 0.2 {}
-T {off leakage into iin 0.04 pA at ff_hot (<= 1 pA). With both TGs open the R||C floats, so vo is not loaded in normal operation.} 0 -445 0 0 0.2 0.2 {}
+T {off leakage into iin 0.04 pA at ff_hot (<= 1 pA). With both TGs open the R||C is held at vref by MCL, so vo is not loaded and the island has a DC path.} 0 -445 0 0 0.2 0.2 {}
 T {Cap top plate (c0, PLUS) on the iin side: bottom-plate parasitics land on nb/na, not on iin. rppd bodies to vss.} 0 -420 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -600 0 0 {name=p1 lab=iin}
 C {iopin.sym} 100 -600 0 0 {name=p2 lab=vo}
+C {iopin.sym} 500 -600 0 0 {name=p6 lab=vref}
 C {ipin.sym} 200 -600 0 0 {name=p3 lab=pre_h}
 C {iopin.sym} 300 -600 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 400 -600 0 0 {name=p5 lab=vss}
@@ -85,3 +86,10 @@ C {lab_pin.sym} 200 930 0 0 {name=l30 lab=vss}
 C {capa.sym} 400 900 0 0 {name=Cw3 m=1 value=10f}
 C {lab_pin.sym} 400 870 0 0 {name=l31 lab=pre_h}
 C {lab_pin.sym} 400 930 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MCL l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 0 {name=l33 lab=nb}
+C {lab_pin.sym} 1280 200 0 0 {name=l34 lab=preb}
+C {lab_pin.sym} 1320 230 0 0 {name=l35 lab=vref}
+C {lab_pin.sym} 1320 200 0 0 {name=l36 lab=vss}
+T {MCL: off-state clamp, on while pre_h = 0: holds the R||C island (nb..na) at vref. Without it the island has no DC path (only fA}  1360 190 0 0 0.2 0.2 {}
+T {leakage of four off devices): .op cannot solve it, and on silicon it drifts (~0.1 V) and kicks iin at pre. TG2 then sees ~0 V. Min hv size.} 1360 210 0 0 0.2 0.2 {}

@@ -27,7 +27,7 @@ xls_ok vdd vddd vss ok_h ok lvlshift_dn
 
 * input amplifier A1 with Cf, precharge path and output buffer
 xa1  vdd vss vref iin vo ib_a1 en_h iin ota_in
-xpre iin vo pre_h vdd vss precharge
+xpre iin vo vref pre_h vdd vss precharge
 xbuf vdd vss vo vout ib_buf en_h vout buffer
 
 * DC loop: attenuator (in divider), integrator A2 with R2 and C2, cutoff DAC

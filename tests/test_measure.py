@@ -75,3 +75,22 @@ def test_a_response_that_never_falls_fails():
         measure.upper_edge(FREQ, np.ones_like(FREQ))
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(FREQ, 0.5 * np.ones_like(FREQ))
+
+
+def test_phase_margin_takes_the_last_fall_of_a_band_loop():
+    # a local loop around an integrator: |T| rises through 1, then falls through 1 at the top
+    p1, p2 = 2 * np.pi * 1e3, 2 * np.pi * 1e5
+    loop = 1e3 * (S / (S + 2 * np.pi * 1e2)) / ((1 + S / p1) * (1 + S / p2))
+    margin, crossover = measure.phase_margin(FREQ, loop * (S / (S + 2 * np.pi * 3e1)))
+    assert 2e5 < crossover < 4e5
+    w = 2 * np.pi * crossover
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(w / p1) + np.arctan(w / p2)), abs=1.5)
+
+
+def test_phase_margin_with_a_lead_at_low_frequency():
+    # a loop whose phase starts near +90 degrees (an outer DC loop) still reads its lag at crossover
+    p1, p2 = 2 * np.pi * 10.0, 2 * np.pi * 1e5
+    loop = 1e4 / ((1 + S / p1) * (1 + S / p2)) * (1 + 2 * np.pi * 1.0 / S)
+    plain, _ = measure.phase_margin(FREQ, 1e4 / ((1 + S / p1) * (1 + S / p2)))
+    margin, _ = measure.phase_margin(FREQ, loop)
+    assert margin == pytest.approx(plain, abs=1.0)

@@ -62,17 +62,21 @@ def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
 
 
 def phase_margin(freq, loop_gain):
-    """(phase margin in degrees, crossover frequency) at the first fall of |T| through 1."""
+    """(phase margin in degrees, crossover frequency) at the last fall of |T| through 1.
+
+    The last fall is the loop's unity-gain crossover; a loop whose gain rises through 1 at low
+    frequency (a local loop around an integrator) crosses once more on the way up. The phase there
+    is taken as a lag within +/-180 degrees, so the margin is 180 less its magnitude.
+    """
     freq, loop_gain = _checked(freq, np.asarray(loop_gain, dtype=complex))
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("the loop gain is below 1 at the lowest frequency")
-    level = np.log(magnitude)
-    below = np.nonzero(level < 0)[0]
-    if below.size == 0:
-        raise MeasureError("the loop gain never falls below 1")
-    hi = int(below[0])
-    crossover = _crossing(freq, level, hi - 1, hi)
-    phase = np.unwrap(np.angle(loop_gain))
-    phase_at = np.interp(np.log(crossover), np.log(freq[hi - 1 : hi + 1]), phase[hi - 1 : hi + 1])
-    return float(180.0 + np.degrees(phase_at)), crossover
+    level = np.log(np.abs(loop_gain))
+    falls = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls through 1")
+    lo = int(falls[-1])
+    crossover = _crossing(freq, level, lo, lo + 1)
+    fraction = (np.log(crossover) - np.log(freq[lo])) / (np.log(freq[lo + 1]) - np.log(freq[lo]))
+    step = np.angle(loop_gain[lo + 1] / loop_gain[lo])
+    phase = np.angle(loop_gain[lo]) + fraction * step
+    lag = np.degrees(np.angle(np.exp(1j * phase)))
+    return float(180.0 - abs(lag)), crossover

@@ -3,14 +3,15 @@
 The sign-off tool runs this once for each corner and sample. Each loop is broken at an input
 pin of its amplifier: the top level is read with that pin moved to its own net, and a probe
 (a zero-volt source carrying the injected voltage, and a current source into the driving net)
-joins the two again. The kit's rppd models carry their own parasitic capacitance to the body.
+joins the two again. The kit's rppd models carry their own parasitic capacitance to the body. Each loop's
+operating point comes from its own settling run (vitrim.opstart).
 """
 
 import sys
 
 import numpy as np
 
-from vitrim import measure, ngspice
+from vitrim import measure, ngspice, opstart
 
 # name: (instance, port position, net, bench parameters, Randles source present)
 LOOPS = {
@@ -24,28 +25,29 @@ LOOPS = {
     "tia_open": ("xa1", 4, "iin", {"mode_pre": 0, "mode_fast": 0}, False),
 }
 PORTS = {"vdd", "vss", "vddd", "vref", "iin", "vout"}
+# loops that the specification's rows judge; the pre-held and open-input loops are printed only
+REQUIRED = ("tia", "fast", "int", "gm1", "gm2", "buf")
 # figures that the specification's rows read; the others are printed only
 FIGURES = {"tia": "pm_tia_deg", "fast": "pm_fast_deg", "int": "pm_int_deg", "gm1": "pm_gm1_deg",
            "gm2": "pm_gm2_deg", "buf": "pm_buf_deg", "tia_pre": "pm_tia_pre_deg", "tia_open": "pm_tia_open_deg"}
 
 
-def deck(header, netlist, name):
+def deck(name):
+    """The bench for one loop (without models or cells) and its top level with the probe."""
     instance, position, net, parameters, randles = LOOPS[name]
     node = net if net in PORTS else f"xdut.{net}"
     top = ngspice.top_level({(instance, position): f"{net}_prb"})
-    top = top.replace(".ends vitrim", f"vprb {net} {net}_prb dc 0 ac {{vinj}}\niprb 0 {net} dc 0 ac {{iinj}}\n.ends vitrim")
+    probe = f"vprb {net} {net}_prb dc 0 ac {{vinj}}\niprb 0 {net} dc 0 ac {{iinj}}\n.ends vitrim"
+    top = top.replace(".ends vitrim", probe)
     modes = " ".join(f"{key}={value}" for key, value in parameters.items())
     source = ".include benches/include/randles.sp" if randles else "cpad iin 0 2p"
-    return f"""vitrim stb: loop {name}
-.include {header}
-.include {netlist}
-{top}
+    bench = f"""vitrim stb: loop {name}
 .param tzcode=8 fccode=17 mode_en=1 {modes} vinj=1 iinj=0
-.include {ngspice.ROOT}/benches/include/supplies.sp
-.include {ngspice.ROOT}/benches/include/codes.sp
-.include {ngspice.ROOT}/benches/include/static_mode.sp
-xdut vdd 0 vddd vref iin vout en pre fast ok tz0 tz1 tz2 tz3 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 vitrim
-{source.replace("benches/", str(ngspice.ROOT) + "/benches/")}
+.include benches/include/supplies.sp
+.include benches/include/codes.sp
+.include benches/include/static_mode.sp
+.include benches/include/dut.sp
+{source}
 .control
 set wr_singlescale
 ac dec 20 0.1 1g
@@ -65,6 +67,7 @@ wrdata loop_{name}.txt f tre tim
 .endc
 .end
 """
+    return bench, top
 
 
 def loop_margin(table):
@@ -75,9 +78,17 @@ def loop_margin(table):
 def main():
     header, netlist, folder = ngspice.environment()
     for name in LOOPS:
-        ngspice.run(deck(header, netlist, name), folder, f"loop_{name}")
-        table = ngspice.read_table(folder / f"loop_{name}.txt", 4)
-        margin, crossover = loop_margin(table[:, [0, 1, 3]])
+        bench, top = deck(name)
+        try:
+            opstart.simulate(header, netlist, folder, f"loop_{name}", bench, top=top)
+            table = ngspice.read_table(folder / f"loop_{name}.txt", 4)
+            margin, crossover = loop_margin(table[:, [0, 2, 3]])
+        except (ngspice.SimulationError, measure.MeasureError) as error:
+            if name in REQUIRED:
+                raise
+            # a printed-only loop that can't be measured is said so, and gives no figure
+            print(f"not measured: loop {name}: {error}", file=sys.stderr)
+            continue
         print(f"{FIGURES[name]} = {margin:.3f}")
         print(f"f_{name}_khz = {crossover / 1e3:.4g}")
 

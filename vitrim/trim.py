@@ -4,14 +4,14 @@ Ra = RA0 + STEP * (15 - tz), so the transimpedance at any code follows from one 
 the default code. The code that this law picks is measured with its two neighbours at 27 C and
 the best of the three is kept; that code is then measured at the temperature and supply of the
 run (SIGNOFF_TEMP, SIGNOFF_VDD). Every measurement is an .ac point at 100 Hz with fc = 0, where
-the band-pass is flat to well under 0.1 %.
+the band-pass is flat to well under 0.1 %, from an operating point found as vitrim.opstart says.
 """
 
 import os
 import re
 import sys
 
-from vitrim import ngspice
+from vitrim import ngspice, opstart
 
 RA0 = 548e3
 STEP = 11e3
@@ -47,19 +47,14 @@ def error_pct(tz):
     return 100.0 * abs(tz / TARGET - 1.0)
 
 
-def deck(header, netlist, codes, temp=None, vdd=None):
-    lines = [f"vitrim trim: transimpedance at 100 Hz, tz codes {' '.join(map(str, codes))}",
-             f".include {header}"]
+def deck(codes, temp=None):
+    """The bench (without models or cells) that measures the transimpedance at each code."""
+    lines = [f"vitrim trim: transimpedance at 100 Hz, tz codes {' '.join(map(str, codes))}"]
     if temp is not None:
         lines.append(f".temp {temp}")
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
-    lines += [f".include {netlist}",
-              f".param tzcode={codes[0]} fccode=0 mode_en=1 mode_pre=0 mode_fast=0"]
-    lines += [f".include {ngspice.ROOT}/benches/include/{name}.sp" for name in ("supplies", "randles", "codes", "static_mode")]
-    lines += [f".include {ngspice.ROOT}/spice/vitrim.spice",
-              "xdut vdd 0 vddd vref iin vout en pre fast ok tz0 tz1 tz2 tz3 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 vitrim",
-              "isig vref iin dc 0 ac 1n", ".control"]
+    lines.append(f".param tzcode={codes[0]} fccode=0 mode_en=1 mode_pre=0 mode_fast=0")
+    lines += [f".include benches/include/{name}.sp" for name in ("supplies", "randles", "codes", "static_mode", "dut")]
+    lines += ["isig vref iin dc 0 ac 1n", ".control"]
     for n, code in enumerate(codes):
         if n:
             lines += [f"alterparam tzcode={code}", "reset"]
@@ -69,7 +64,8 @@ def deck(header, netlist, codes, temp=None, vdd=None):
 
 
 def measure(header, netlist, folder, codes, name, temp=None, vdd=None):
-    output = ngspice.run(deck(header, netlist, list(codes), temp, vdd), folder, name)
+    params = {"vdd": vdd} if vdd is not None else {}
+    output = opstart.simulate(header, netlist, folder, name, deck(list(codes), temp), params)
     found = {}
     for code in codes:
         match = re.search(rf"(?m)^\s*tzcode{code}\s*=\s*(\S+)\s*$", output)

@@ -1,0 +1,98 @@
+"""An operating point for the small-signal benches, found from a power-up transient.
+
+The whole macro's .op does not converge from a cold start: the DC loop (A1 and A2 both open at
+DC, loop gain near 1e6) defeats gmin and source stepping, which latch it at a rail. So each
+small-signal run is made in two steps. A power-up transient of the same bench (supplies ramping,
+uic, fast mode for the first millisecond) brings every node near the DC point; its last point is
+written as .nodeset lines; the bench's own analysis then finds the true DC point by plain Newton
+iteration. The nodesets are released after the first iteration, so they add no error, and a run
+whose .op needed gmin or source stepping, or fell back to a transient, fails.
+"""
+
+import re
+from pathlib import Path
+
+from vitrim import ngspice
+
+SETTLE_END = 12e-3
+STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+
+
+def split(deck):
+    """(title, circuit lines, control block) of a bench deck that has a .control block."""
+    lines = Path(deck).read_text().split("\n") if isinstance(deck, Path) else deck.split("\n")
+    text = "\n".join(lines[1:])
+    match = re.search(r"(?ims)^\.control\b.*?^\.endc\b", text)
+    if not match:
+        raise ngspice.SimulationError("the bench has no .control block")
+    circuit = re.sub(r"(?im)^\.end\s*$", "", text[: match.start()] + text[match.end():])
+    return lines[0], circuit.strip("\n"), match.group(0)
+
+
+def settle_circuit(circuit):
+    """The circuit with ramping supplies and fast mode for the first millisecond."""
+    for fixed, ramped in (("supplies.sp", "supplies_ramp.sp"), ("static_mode.sp", "static_settle.sp")):
+        if f"benches/include/{fixed}" not in circuit:
+            raise ngspice.SimulationError(f"the bench does not include benches/include/{fixed}")
+        circuit = circuit.replace(f"benches/include/{fixed}", f"benches/include/{ramped}")
+    return circuit
+
+
+def nodesets(raw_text):
+    """.nodeset lines for every node voltage at the last point of an ASCII raw file."""
+    try:
+        head, values = raw_text.split("Values:\n", 1)
+        count = int(re.search(r"(?m)^No\. Variables:\s*(\d+)", head).group(1))
+        table = head.split("Variables:\n", 1)[1].split("\n")[:count]
+        names = [(line.split()[1], line.split()[2]) for line in table]
+        numbers = [float(word) for word in values.split()]
+    except (AttributeError, IndexError, ValueError) as error:
+        raise ngspice.SimulationError(f"the settling run wrote an unreadable raw file ({error})") from None
+    if len(numbers) < count + 1 or len(numbers) % (count + 1):
+        raise ngspice.SimulationError("the settling run's raw file is cut short")
+    last = numbers[-count:]
+    lines = []
+    for (name, kind), value in zip(names, last):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.lower().startswith("v(") else name
+        lines.append(f".nodeset v({node})={value:.12g}")
+    if not lines:
+        raise ngspice.SimulationError("the settling run wrote no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+def converged(log):
+    """Raise unless every operating point of the run was found by Newton iteration alone."""
+    found = STEPPING.search(log)
+    if found:
+        raise ngspice.SimulationError(f"an operating point needed '{found.group(0)}'")
+
+
+def simulate(header, netlist, folder, name, deck, params=None, top=None):
+    """Run deck (a bench without models) after its settling run; return the bench's output.
+
+    params override the deck's .param values; top, if given, replaces the top level that the
+    bench includes (the loop probes of the stability bench)."""
+    folder = Path(folder)
+    title, circuit, control = split(deck)
+    extra = "\n".join(f".param {key}={value}" for key, value in (params or {}).items())
+    if top is not None:
+        top_file = folder / f"{name}_top.spice"
+        top_file.write_text(top)
+        dut = (ngspice.ROOT / "benches" / "include" / "dut.sp").read_text()
+        if ".include benches/include/dut.sp" not in circuit or ".include spice/vitrim.spice" not in dut:
+            raise ngspice.SimulationError("the bench does not take the macro from benches/include/dut.sp")
+        circuit = circuit.replace(".include benches/include/dut.sp", dut.replace(".include spice/vitrim.spice", f".include {top_file}"))
+    heads = f"{title}\n.include {header}\n.include {netlist}\n"
+
+    raw = folder / f"{name}_settle.raw"
+    settle = (f"{heads}{settle_circuit(circuit)}\n{extra}\n.control\n"
+              f"tran 1u {SETTLE_END} {SETTLE_END - 5e-6} 5u uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
+    ngspice.run(settle, folder, f"{name}_settle")
+    start = folder / f"{name}.ns"
+    start.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
+
+    output = ngspice.run(f"{heads}{circuit}\n{extra}\n.include {start}\n{control}\n.end\n", folder, name)
+    converged(output)
+    return output

@@ -1,0 +1,56 @@
+"""The macro's small-signal benches, each from a true operating point (see vitrim.opstart).
+
+    python3 -m vitrim.small_signal ac | noise | cutoff | dc
+
+ac and noise print what their decks print. cutoff runs its deck at fc codes 0, 1 and 255;
+dc runs its deck at 0 and +/-0.9 nA and prints the larger output move as shift_mv.
+"""
+
+import sys
+
+from vitrim import ngspice, opstart, post
+
+DECKS = {name: ngspice.ROOT / "benches" / f"{name}.sp" for name in ("ac", "noise", "cutoff", "dc")}
+CUTOFF_CODES = {"fl_min_hz": 0, "fl_code1_hz": 1, "fl_max_hz": 255}
+DC_INPUTS = {"zero": "0", "pos": "0.9n", "neg": "-0.9n"}
+
+
+def figure(output, name):
+    found = post.values(output)
+    if name not in found:
+        raise ngspice.SimulationError(f"the run printed no {name}")
+    return found[name]
+
+
+def run(bench):
+    header, netlist, folder = ngspice.environment()
+    deck = DECKS[bench].read_text()
+    if bench in ("ac", "noise"):
+        output = opstart.simulate(header, netlist, folder, bench, deck)
+        for name, value in post.values(output).items():
+            print(f"{name} = {value:.6g}")
+    elif bench == "cutoff":
+        for name, code in CUTOFF_CODES.items():
+            output = opstart.simulate(header, netlist, folder, f"cutoff_{code}", deck, {"fccode": code})
+            print(f"{name} = {figure(output, 'fl_hz'):.6g}")
+    else:
+        moved = {}
+        for name, current in DC_INPUTS.items():
+            output = opstart.simulate(header, netlist, folder, f"dc_{name}", deck, {"idc": current})
+            moved[name] = figure(output, "vout_mv")
+            print(f"vx_{name}_v = {figure(output, 'vx_v'):.6g}")
+        shifts = {"pos": moved["pos"] - moved["zero"], "neg": moved["neg"] - moved["zero"]}
+        print(f"offset_mv = {moved['zero']:.6g}")
+        print(f"shift_pos_mv = {shifts['pos']:.6g}")
+        print(f"shift_neg_mv = {shifts['neg']:.6g}")
+        print(f"shift_mv = {max(abs(shifts['pos']), abs(shifts['neg'])):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2 or sys.argv[1] not in DECKS:
+            raise ngspice.SimulationError("usage: python3 -m vitrim.small_signal ac|noise|cutoff|dc")
+        run(sys.argv[1])
+    except ngspice.SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

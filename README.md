@@ -1,0 +1,89 @@
+# vitrim
+
+vitrim is a transimpedance amplifier hard macro for electrochemical impedance spectroscopy
+(EIS) biosensor chips on IHP SG13G2. It turns the sub-nA AC current of one working electrode,
+from 1 Hz to 1 kHz, into a voltage at a trimmed 1 GΩ, rejects up to ±0.9 nA of DC electrode
+leakage and wakes from power-down within 2 ms. The gigaohm is not a resistor: an active
+two-stage transconductor in the feedback path (two op-amps and a small rppd divider) makes it
+as a 625 kΩ resistor times two matched ratios of 20 and an attenuation of 4, so the gain rests on
+matching rather than on a giant resistor. The analog core uses sg13_hv devices only and runs from
+3.0 to 3.6 V over 0 to 70 °C.
+
+## Block diagram
+
+```
+                        +------------[Cf 114 fF]-------------+
+                        +--[precharge 1M || 4.6p, while pre]-+
+  Randles cell          |    +----+                          |    +--------+
+  vref-[1k]-+-[10M]-+   +----|-   |                          |    |        |
+            +-[1nF]-+--iin---|  A1|----------------------- vo ---| buffer |--+-- vout (10 pF)
+                       vref--|+   |                               +--------+  |
+                             +----+                                           |
+  attenuator    vout -[3R]- va -[R]- vref                       (k = 1/4) <---+
+  integrator    A2: (+) va, (-) y, out vx;  C2 10 pF y--vx;  R2 y--vref (pseudo-resistor)
+  transconductor
+     vx -[Ra, tz trim]- n3 -[Rb2]- v3 -[20 Rb2]- n4 -[Rb1]- v4 -[20 Rb1]- iin
+     A3: (-) n3, (+) vref, out v3          A4: (-) n4, (+) vref, out v4
+  bias (beta multiplier, start-up, ok) -> A1 A2 A3 A4 buffer DAC;  DAC(fc, fast) -> R2
+  level shifters vddd -> vdd: en pre fast tz[3:0] fc[7:0];  vdd -> vddd: ok
+```
+
+In the passband vout − vref = −I_in·Req with Req = M1·M2·Ra/k = 20 · 20 · 625 kΩ · 4 = 1 GΩ.
+A4 makes the current in MRb1 twenty times that in Rb1, A3 does the same for MRb2 and Rb2, and
+the integrator follows the attenuated output, so vx carries a quarter of the signal and the
+leakage. Below f_L = 1/(2π·R2·C2) the integrator takes over and nulls any DC at vout. The
+design basis is "CMOS Transimpedance Amplifier for Biosensor Signal Acquisition" (Ibrahim,
+University of Waterloo, 2014), sections 3.2 (feedback transconductor), 3.3 (low-frequency
+suppression) and 4.3 (amplifiers).
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | kind | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0–3.6 V, 0 | analog supply; vss is the substrate |
+| vddd | supply | 1.08–1.32 V | input side of the level shifters only |
+| vref | in | vdd/2 | mid-rail reference, low impedance |
+| iin | in | ≈ vref | working electrode, virtual ground |
+| vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
+| en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
+| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 4.6 pF across A1 |
+| fast | in, vddd | 0/1 | 1 = fast settle: f_L ≈ 1 kHz for any code |
+| ok | out, vddd | 0/1 | bias good |
+| tz[3:0] | in, vddd | static | Ra trim, 1.76 % a step, default 8 |
+| fc[7:0] | in, vddd | static | f_L ≈ 0.55 Hz·(code + 1), default 17 (10 Hz) |
+
+The wake controller `vitrim_wake` (rtl/vitrim_wake.sv, 32.768 kHz clock) raises en on
+en_req, waits for ok, then holds pre for 7 cycles, fast for 33 cycles and raises ready after 66.
+
+## Using the repository
+
+Two commands do all the set-up on a fresh machine with the IHP SG13G2 kit under PDK_ROOT.
+
+```
+make typical     # the whole circuit at the typical corner, wake logic acting; prints its figures
+bash .ci/run     # the tests: unit tests of the measurement code, then signoff run on each configuration
+```
+
+`.ci/run` installs what the project needs (a Python virtual environment from requirements.txt,
+and apt packages that a bare machine lacks) and then runs `make check`.
+
+The project needs these tools of the machine image: ngspice 45 with d_cosim and Icarus
+Verilog support, xschem, Icarus Verilog, and `signoff`, the sign-off command. `signoff run
+signoff/vitrim.toml` judges every row of the specification; only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
+items, `signoff/pending`, which CI prints.
+
+| path | contents |
+|---|---|
+| cells/ | leaf cells, xschem schematics |
+| spice/vitrim.spice | top level, hand-written SPICE |
+| rtl/ | wake controller, SystemVerilog |
+| benches/ | ngspice decks (benches/include holds the shared bench fixtures) |
+| vitrim/ | Python: stability probe, trim, post scripts, measurements |
+| signoff/ | sign-off configuration, the locked limits, the open items |
+| tests/ | unit tests, test cases and planted faults |
+| docs/ | design notes, failures, review table |
