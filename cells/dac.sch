@@ -8,7 +8,9 @@ E {}
 T {dac: sets R2 through the current I_ctl it sinks from ictl (integ mirrors it).
 I_ctl = I_u (code + 1) + fast_h I_fast, I_u = 0.5 uA / 32 / 32 = 0.49 nA (PTAT like the bias).
 Always-on unit Mu (code 0 never opens the DC loop), binary branches Mb0..Mb7 with series switches.
-Fast: Mpf copies 0.5 uA x 56/32 = 0.88 uA (about 1800 I_u, f_L ~1 kHz) through Msf when fast_h = 1.
+Fast: Mpf copies 0.5 uA x 32/32 = 0.5 uA (about 1000 I_u, f_L ~600 Hz) through Msf when fast_h = 1.
+The fast cutoff sits near 0.3 of the TIA's 2 kHz upper edge: at 1 kHz the slow pair of the third-order
+wake response had a damping of about 0.3 and rang through the fast window.
 No en_h: in power-down the bias sinks nothing from iref, so every mirror here carries no current,
 and the diodes Mp0, Mn0 and Mnfd hold the mirror gates at their rails.} -1000 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -1000 -1100 0 0 {name=p1 lab=fc0_h}
@@ -36,14 +38,13 @@ C {lab_pin.sym} 280 -1000 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 320 -970 0 0 {name=l7 lab=nd}
 C {lab_pin.sym} 320 -1000 0 0 {name=l8 lab=vdd}
 T {1 unit: 15.6 nA into Mn0} 340 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1000 0 0 {name=Mpf l=4u w=56u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1000 0 0 {name=Mpf l=4u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -1030 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 -1000 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 620 -970 0 0 {name=l11 lab=nf}
 C {lab_pin.sym} 620 -1000 0 0 {name=l12 lab=vdd}
-T {FAST CURRENT: this width alone sets the fast cutoff.
-w=56u -> 0.88 uA -> f_L ~1.05 kHz; f_L roughly scales with w
-(w=24u for ~450 Hz)} 640 -1100 0 0 0.2 0.2 {}
+T {fast current: this width alone sets the fast cutoff.
+w=32u -> 0.5 uA -> f_L ~600 Hz (w=56u gave 1.05 kHz); f_L roughly scales with w} 640 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -700 0 0 {name=Msf l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 0 {name=l13 lab=nf}
 C {lab_pin.sym} 580 -700 0 0 {name=l14 lab=fast_h}

@@ -21,12 +21,6 @@ def test_nominal_stays_at_the_default():
     assert trim.predicted_code(1.0e9) == trim.DEFAULT_CODE
 
 
-def test_best_code_in_either_order():
-    assert trim.best_code({3: 0.97e9, 4: 1.01e9, 5: 1.06e9}) == 4
-    assert trim.best_code({5: 1.06e9, 4: 1.01e9, 3: 0.97e9}) == 4
-    assert trim.best_code({3: 1.02e9, 4: 0.99e9}) == 4
-
-
 def test_error_is_a_magnitude_in_percent():
     assert trim.error_pct(1.05e9) == pytest.approx(5.0)
     assert trim.error_pct(0.95e9) == pytest.approx(5.0)
@@ -37,7 +31,5 @@ def test_untrimmable_inputs_fail():
         trim.predicted_code(0.0)
     with pytest.raises(ValueError):
         trim.predicted_code(float("nan"))
-    with pytest.raises(ValueError):
-        trim.best_code({})
     with pytest.raises(ValueError):
         trim.ra(16)

@@ -69,11 +69,13 @@ def converged(log):
         raise ngspice.SimulationError(f"an operating point needed '{found.group(0)}'")
 
 
-def simulate(header, netlist, folder, name, deck, params=None, top=None):
+def simulate(header, netlist, folder, name, deck, params=None, top=None, start=None):
     """Run deck (a bench without models) after its settling run; return the bench's output.
 
     params override the deck's .param values; top, if given, replaces the top level that the
-    bench includes (the loop probes of the stability bench)."""
+    bench includes (the loop probes of the stability bench); start, if given, is the nodeset
+    file of an earlier settling run of the same circuit at the same conditions, used in place of
+    a new one."""
     folder = Path(folder)
     title, circuit, control = split(deck)
     extra = "\n".join(f".param {key}={value}" for key, value in (params or {}).items())
@@ -86,13 +88,16 @@ def simulate(header, netlist, folder, name, deck, params=None, top=None):
         circuit = circuit.replace(".include benches/include/dut.sp", dut.replace(".include spice/vitrim.spice", f".include {top_file}"))
     heads = f"{title}\n.include {header}\n.include {netlist}\n"
 
-    raw = folder / f"{name}_settle.raw"
-    settle = (f"{heads}{settle_circuit(circuit)}\n{extra}\n.control\n"
-              f"tran 1u {SETTLE_END} {SETTLE_END - 5e-6} 5u uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
-    ngspice.run(settle, folder, f"{name}_settle")
-    start = folder / f"{name}.ns"
-    start.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
+    if start is None:
+        raw = folder / f"{name}_settle.raw"
+        settle = (f"{heads}{settle_circuit(circuit)}\n{extra}\n.control\n"
+                  f"tran 1u {SETTLE_END} {SETTLE_END - 5e-6} 5u uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
+        ngspice.run(settle, folder, f"{name}_settle")
+        start = folder / f"{name}.ns"
+        start.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
 
-    output = ngspice.run(f"{heads}{circuit}\n{extra}\n.include {start}\n{control}\n.end\n", folder, name)
+    # from the settled point Newton needs more than the default 100 iterations on the
+    # picoampere nodes of the pseudo-resistor at the lowest cutoff codes
+    output = ngspice.run(f"{heads}{circuit}\n{extra}\n.include {start}\n.option itl1=2000\n{control}\n.end\n", folder, name)
     converged(output)
     return output

@@ -1,10 +1,10 @@
 """Transimpedance trim at 27 C on transistors, then the check at the row's temperature and supply.
 
 Ra = RA0 + STEP * (15 - tz), so the transimpedance at any code follows from one measurement at
-the default code. The code that this law picks is measured with its two neighbours at 27 C and
-the best of the three is kept; that code is then measured at the temperature and supply of the
-run (SIGNOFF_TEMP, SIGNOFF_VDD). Every measurement is an .ac point at 100 Hz with fc = 0, where
-the band-pass is flat to well under 0.1 %, from an operating point found as vitrim.opstart says.
+the default code, made at 27 C and 3.3 V. The code that this law picks is then measured at the
+temperature and supply of the run (SIGNOFF_TEMP, SIGNOFF_VDD). Each measurement is an .ac point at
+250 Hz with the default cutoff code, where the band-pass is flat to 0.1 %, from an operating
+point found as vitrim.opstart says.
 """
 
 import os
@@ -36,36 +36,29 @@ def predicted_code(tz_default):
     return min(CODES, key=lambda code: abs(tz_default * ra(code) / ra(DEFAULT_CODE) - TARGET))
 
 
-def best_code(measured):
-    """The code, among {code: transimpedance}, nearest to TARGET."""
-    if not measured:
-        raise ValueError("no measurement to choose from")
-    return min(sorted(measured), key=lambda code: abs(measured[code] - TARGET))
-
-
 def error_pct(tz):
     return 100.0 * abs(tz / TARGET - 1.0)
 
 
 def deck(codes, temp=None):
     """The bench (without models or cells) that measures the transimpedance at each code."""
-    lines = [f"vitrim trim: transimpedance at 100 Hz, tz codes {' '.join(map(str, codes))}"]
+    lines = [f"vitrim trim: transimpedance at 250 Hz, tz codes {' '.join(map(str, codes))}"]
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines.append(f".param tzcode={codes[0]} fccode=0 mode_en=1 mode_pre=0 mode_fast=0")
+    lines.append(f".param tzcode={codes[0]} fccode=17 mode_en=1 mode_pre=0 mode_fast=0")
     lines += [f".include benches/include/{name}.sp" for name in ("supplies", "randles", "codes", "static_mode", "dut")]
     lines += ["isig vref iin dc 0 ac 1n", ".control"]
     for n, code in enumerate(codes):
         if n:
             lines += [f"alterparam tzcode={code}", "reset"]
-        lines += ["ac lin 1 100 100", f"let tzcode{code} = mag(v(vout) - v(vref))/1n", f"print tzcode{code}"]
+        lines += ["ac lin 1 250 250", f"let tzcode{code} = mag(v(vout) - v(vref))/1n", f"print tzcode{code}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure(header, netlist, folder, codes, name, temp=None, vdd=None):
+def measure(header, netlist, folder, codes, name, temp=None, vdd=None, start=None):
     params = {"vdd": vdd} if vdd is not None else {}
-    output = opstart.simulate(header, netlist, folder, name, deck(list(codes), temp), params)
+    output = opstart.simulate(header, netlist, folder, name, deck(list(codes), temp), params, start=start)
     found = {}
     for code in codes:
         match = re.search(rf"(?m)^\s*tzcode{code}\s*=\s*(\S+)\s*$", output)
@@ -80,15 +73,10 @@ def main():
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
 
     default = measure(header, netlist, folder, [DEFAULT_CODE], "trim_default", TRIM_TEMP, TRIM_VDD)[DEFAULT_CODE]
-    guess = predicted_code(default)
-    near = [code for code in (guess - 1, guess, guess + 1) if code in CODES]
-    tried = measure(header, netlist, folder, near, "trim_search", TRIM_TEMP, TRIM_VDD)
-    code = best_code(tried)
-
+    code = predicted_code(default)
     final = measure(header, netlist, folder, [code], "trim_check", temp, vdd)[code]
     print(f"pretrim_gohm = {default / 1e9:.5f}")
     print(f"tz_code = {code}")
-    print(f"tz_trimmed_27c_gohm = {tried[code] / 1e9:.5f}")
     print(f"tz_gohm = {final / 1e9:.5f}")
     print(f"tz_err_pct = {error_pct(final):.4f}")
     print(f"pass = {int(error_pct(final) <= LIMIT_PCT)}")

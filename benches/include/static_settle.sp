@@ -2,7 +2,7 @@
 * but fast is held for the first millisecond so that the DC loop gets near its point
 een   ens   0 vddd 0 {mode_en}
 epre  pres  0 vddd 0 {mode_pre}
-vfastctl fastctl 0 pwl(0 1 1m 1 1.001m {mode_fast})
+vfastctl fastctl 0 pwl(0 1 1m 1 1.01m {mode_fast})
 bfast fasts 0 v = v(vddd)*v(fastctl)
 ren   ens   en   1k
 rpre  pres  pre  1k

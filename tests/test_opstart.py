@@ -1,0 +1,78 @@
+import pytest
+
+from vitrim import ngspice, opstart
+
+RAW = """Title: settle
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+\t2\txdut.y\tvoltage
+\t3\tv1#branch\tcurrent
+Values:
+ 0\t1.0e-3
+\t1.5
+\t1.6
+\t-1e-6
+
+ 1\t2.0e-3
+\t1.55
+\t1.65
+\t-2e-6
+"""
+
+DECK = """bench title
+.param a=1
+.include benches/include/supplies.sp
+.include benches/include/static_mode.sp
+r1 a 0 1k
+.control
+op
+print v(a)
+.endc
+.end
+"""
+
+
+def test_nodesets_take_the_last_point_of_each_voltage():
+    lines = opstart.nodesets(RAW).split("\n")
+    assert ".nodeset v(a)=1.55" in lines
+    assert ".nodeset v(xdut.y)=1.65" in lines
+    assert not any("branch" in line or "time" in line for line in lines)
+
+
+def test_a_cut_or_garbled_raw_file_fails():
+    with pytest.raises(ngspice.SimulationError):
+        opstart.nodesets(RAW[: RAW.index("\t1.65")])
+    with pytest.raises(ngspice.SimulationError):
+        opstart.nodesets(RAW.replace("1.55", "one"))
+    with pytest.raises(ngspice.SimulationError):
+        opstart.nodesets("")
+
+
+def test_split_keeps_the_circuit_and_the_control_apart():
+    title, circuit, control = opstart.split(DECK)
+    assert title == "bench title"
+    assert "r1 a 0 1k" in circuit and ".control" not in circuit and ".end" not in circuit
+    assert control.startswith(".control") and control.endswith(".endc")
+    with pytest.raises(ngspice.SimulationError):
+        opstart.split(DECK.replace(".control", "* none"))
+
+
+def test_settling_circuit_ramps_the_supplies_and_holds_fast():
+    _, circuit, _ = opstart.split(DECK)
+    ramped = opstart.settle_circuit(circuit)
+    assert "supplies_ramp.sp" in ramped and "static_settle.sp" in ramped
+    with pytest.raises(ngspice.SimulationError):
+        opstart.settle_circuit(circuit.replace("static_mode.sp", "other.sp"))
+
+
+def test_an_op_that_needed_stepping_fails():
+    opstart.converged("Doing analysis at TEMP = 27\nz = 1\n")
+    for line in ("Note: Starting dynamic gmin stepping", "Note: Starting source stepping", "Note: Transient op started"):
+        with pytest.raises(ngspice.SimulationError):
+            opstart.converged("z = 1\n" + line + "\n")

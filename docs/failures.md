@@ -30,6 +30,47 @@ pole near 86 kHz were both inside the loop. The tail went down to 0.5 µA, Cc up
 mirror to 1/100, the input pair smaller with its bulk on its source, and Rz to 205 kΩ for a
 leading zero. The margin is now 58° at ff_hot and 65° at tt.
 
+## A2 (ota_fc) and the integrator
+
+**A single folded-cascode stage could not drive Ra.** A folded cascode alone gives about 33 dB
+into 625 kΩ within 12 µA, because gm·Ra ≥ 200 needs gm ≥ 320 µS. A PMOS common-source output
+stage was added, so A2 is a two-stage amplifier with a folded-cascode first stage. (An NMOS
+output stage was tried first and pushed the folding sinks into triode.)
+
+**Cascode compensation rang near 10 MHz, and a 2.5 µA output stage left 37° of margin.** Cc was
+moved to plain Miller compensation with a series Rz, and the output stage went to 4 µA, with the
+tail and bias branches cut to stay inside 12 µA.
+
+**Transimpedance 19 % low in the whole circuit.** With the input pair's wells at vdd, the
+1800 µm² inverting-input device put about 2.3 pF of gate-to-bulk capacitance on y. Since y
+follows va, that capacitance draws jωC·va through C2, and vx = (1 + Cy/C2)·va: the function
+bench read 0.816 GΩ at tt (the fourier coefficients of va and vx gave the 1.235 ratio in phase).
+The pair's wells now sit on its common source, which bootstraps the gate-bulk capacitance, and
+the bench reads 0.99 GΩ. The cost is the local loop's phase margin, which fell from 53° to 33°
+(stb bench, tt, schematic); it is listed as open.
+
+**Level-shifter currents in the pseudo-resistor did not match.** A global NMOS current copy ran
+at 3.4 V of drain voltage, so the two devices of each stage's level shift carried unequal
+currents, and f_L at code 0 read 75 % high at ff_hot. Each stage now has its own local mirror.
+
+**A stage of R2 could latch.** With a stage's middle node pushed high, its follower ran out of
+headroom and nothing pulled its gate down. A small keeper current (1/32 of I_ctl) now acts on
+every gate.
+
+**R2 was on at wake and held y while A2 started, leaving 1.17 V on C2.** In power-down the gates
+were pulled to vss. Each gate now ties to its own middle node in power-down (R2 off), and the
+inner nodes are clamped to vref.
+
+**The input pair dumped 4.3 pC onto C2 at wake.** In power-down its common source floated up
+near vdd, so the pair sat strongly inverted. The common source is now tied to inp in
+power-down.
+
+**Even-order asymmetry of 0.7 % in R2.** The 4 µm mirrors in integ did not match well enough;
+12 µm mirrors bring it to 0.1 %.
+
+**C2 as one device exceeded the kit's MIM limit.** 10 pF is more than the 8 pF allowed for one
+cap_cmim, so C2 is two 5 pF devices.
+
 ## Bias
 
 **ok_h asserted during the start-up overshoot.** The injector was too strong (14 times
@@ -48,6 +89,16 @@ pull-down now has its gate on vddd and its source on `a`, so no vddd-side invert
 **10 µA at ff_hot with vddd absent.** With only a capacitive preset, xb floated to 0.7 V and
 both halves conducted. A small keeper (0.3/2) now holds xb low.
 
+## Precharge
+
+**An island with no DC path.** With pre_h low, the 1 MΩ ∥ 4.6 pF between the two open
+transmission gates was held only by the femtoampere leakage of four off devices. The whole
+macro's .op could not be solved at all (ngspice named xpre.r2 in its singular-matrix warnings),
+and on silicon the island would drift (about 0.1 V in a transient) and dump its charge into iin
+when pre rises. A minimum-size NMOS clamp, on while pre_h is low, now holds the island at vref
+(a new vref pin on the cell). The iin-side switch then sees about 0 V, and its leakage fell from
+3.7 fA to 0.1 fA at tt.
+
 ## Benches
 
 **A loop-gain probe left a coupling capacitor outside the loop.** After a rename, a
@@ -57,3 +108,26 @@ that the top-level probe at A1's input breaks every path of the loop.
 
 **"Timestep too small" in the precharge kick bench.** The transient ran with very tight
 tolerances. It now runs at reltol 1e-5 and takes leakage from a separate .op.
+
+**The whole macro's .op would not converge from a cold start.** Once the precharge island was
+fixed, the DC loop (A1 and A2 both open at DC, a loop gain near 1e6) still defeated gmin and
+source stepping: every stepping stage puts a conductance on the 470 nodes of the resistor
+strings, the loop latches at a rail, and the stepping can't bring it back through the high-gain
+region. ngspice then fell back to a 10 µs transient, whose state is no DC point (KCL failed by
+0.35 µA at A3). The small-signal benches now start with a power-up transient of the same bench
+(fast mode for 1 ms), take its last point as .nodeset lines, and let Newton iteration find the
+true point; a run whose .op needed any stepping fails. At fc code 0 the pseudo-resistor's inner
+nodes recover slowly after fast mode, and a 6 ms settling run left Newton outside its basin, so
+the settling run is 12 ms long.
+
+**The wake controller counted two clock edges for one.** The clock's analog-to-digital bridge had
+two thresholds, so each 10 ns edge passed through an unknown state, and Verilog counts 0→x and
+x→1 as two rising edges. pre lasted 3 cycles instead of 7. The bridge now has one threshold at
+half vddd, as a CMOS input.
+
+**Transient benches started from a failed .op.** With supplies at their values from t = 0, the
+.op failed and the transient began from ngspice's 10 µs fallback, which stopped with "timestep
+too small" in the settle and function benches. These benches now start at power-up (supplies
+ramping from zero in 20 µs, uic), which is also the state the macro meets in use. The supply
+bench also needed its supply decoupling (10 nF), without which the step at enable stalled the
+time step at node vdd.
