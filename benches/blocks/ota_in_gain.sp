@@ -9,7 +9,8 @@ Ven en 0 {vdd}
 Vref ref 0 {vdd/2}
 * bias block stand-in: 0.5 uA sunk from A1's ib pin (the block has its diode PMOS there)
 Ib ib 0 0.5u
-X1 vdd 0 ref inn out ib en ota_in
+* Cf (the cf pin) goes to ref: in the macro it returns to the virtual ground at iin, so here it is a load
+X1 vdd 0 ref inn out ib en ref ota_in
 * DC servo: 1 MH from out to inn holds the operating point (pole well below 1 Hz), 1 F brings the AC drive to inn
 Lf out inn 1e6
 Ci inn ac 1
