@@ -111,7 +111,9 @@ Second review
      - major
      - The fast cutoff was set near 0.3 of the upper edge (600 Hz, the DAC's fast device Mpf
        32 µm instead of 56 µm), which raises the damping to about 0.58.
-     - settle_mismatch and stability_tia_fast rows.
+     - settle, settle_mismatch and stability_tia_fast rows. With the DAC's fast device back at
+       56 µm (1.05 kHz) the settle bench at tt missed in the nominal run and in all 10 samples,
+       vout still 29 to 63 mV off at 3 ms; at 600 Hz it settles in 0.97 to 1.29 ms.
    * - R2
      - The drawn core held only the rppd divider, so the extracted ac and noise benches would
        contain no extracted transistor and no coupling between the amplifiers and n3, n4, v4 or iin.

@@ -94,15 +94,17 @@ en_req, waits for ok, then holds pre for 7 cycles, fast for 33 cycles and raises
 
 ## Using the repository
 
-Two commands do all the set-up on a fresh machine with the IHP SG13G2 kit under PDK_ROOT.
+Two commands do all the set-up on a fresh machine with the IHP SG13G2 kit under PDK_ROOT: each
+builds the xschem netlists and the wake controller from source and makes its own Python virtual
+environment from requirements.txt.
 
 ```
-make typical     # the whole circuit at the typical corner, wake logic acting; prints its figures
-bash .ci/run     # the tests: unit tests of the measurement code, then signoff run on each configuration
+make typical     # the main job: the whole circuit at the typical corner, wake logic acting
+make check       # the tests: unit tests of the measurement code, then signoff run on each configuration
 ```
 
-`.ci/run` installs what the project needs (a Python virtual environment from requirements.txt,
-and apt packages that a bare machine lacks) and then runs `make check`.
+CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
+`make check`. A whole `make check` takes about 20 minutes on 8 cores.
 
 The project needs these tools of the machine image: ngspice 45 with d_cosim and Icarus
 Verilog support, xschem, Icarus Verilog, and `signoff`, the sign-off command. `signoff run
