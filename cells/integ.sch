@@ -11,7 +11,8 @@ so each stage is I = I0 tanh(V/2UT): odd (no rectification), four stages make it
 Gate g = m - Vsg(D): F (PMOS follower, gain 1, well at u) lifts m by Vsg(F); G (copy of F, same current)
 drops it back; D (22x replica of Ma) drops it by its own Vsg at ~I_ctl/4. I0 ~ I_ctl/73, R2 = 8 UT / I0.
 I_ctl is sunk from ictl by the DAC; Mr0 mirrors it (1/2 to each stage, split between F and G by the
-NMOS mirror H/K). Power-down (en_h = 0): y and vx clamped to vref, each gate g tied to its m (R2 off), ictl to vdd.} -1000 -1500 0 0 0.3 0.3 {}
+NMOS mirror H/K). Power-down (en_h = 0): y and vx clamped to vref, each gate g tied to its m (R2 off), ictl to vdd.
+Precharge (pre_hb = 0): C2 shorted, so the DC loop starts fast mode from an empty C2.} -1000 -1500 0 0 0.3 0.3 {}
 C {iopin.sym} -1000 -1000 0 0 {name=p1 lab=y}
 C {iopin.sym} -1000 -900 0 0 {name=p2 lab=vx}
 C {ipin.sym} -1000 -800 0 0 {name=p3 lab=vref}
@@ -19,6 +20,7 @@ C {iopin.sym} -1000 -700 0 0 {name=p4 lab=ictl}
 C {ipin.sym} -1000 -600 0 0 {name=p5 lab=en_h}
 C {iopin.sym} -1000 -500 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -1000 -400 0 0 {name=p7 lab=vss}
+C {ipin.sym} -1000 -300 0 0 {name=p8 lab=pre_hb}
 C {sg13g2_pr/cap_cmim.sym} 0 -900 0 0 {name=C2a model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -930 0 0 {name=l1 lab=y}
 C {lab_pin.sym} 0 -870 0 0 {name=l2 lab=vx}
@@ -276,6 +278,15 @@ C {capa.sym} 1800 1100 0 0 {name=Cwx m=1 value=20f}
 C {lab_pin.sym} 1800 1070 0 0 {name=l177 lab=vx}
 C {lab_pin.sym} 1800 1130 0 0 {name=l178 lab=vss}
 T {wire estimate: vx} 1820 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1100 0 0 {name=Mrst l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 0 {name=l250 lab=vx}
+C {lab_pin.sym} 2380 1100 0 0 {name=l251 lab=pre_hb}
+C {lab_pin.sym} 2420 1130 0 0 {name=l252 lab=y}
+C {lab_pin.sym} 2420 1100 0 0 {name=l253 lab=vref}
+T {C2 reset while pre (pre_hb = 0): A2 follows va and C2 leaves pre empty.
+Without it C2 kept ~130 mV from the wake transient, which drove 0.5 nA
+into iin at the end of pre (vout -0.48 V) and left fast mode too short.
+~35 kOhm on; small for a ~2 fC kick; well on vref as Mcy (leakage into y)} 2440 1010 0 0 0.2 0.2 {}
 C {capa.sym} 2100 1100 0 0 {name=Cwc m=1 value=10f}
 C {lab_pin.sym} 2100 1070 0 0 {name=l179 lab=ictl}
 C {lab_pin.sym} 2100 1130 0 0 {name=l180 lab=vss}
@@ -366,3 +377,10 @@ C {lab_pin.sym} 1820 1670 0 0 {name=l233 lab=g4}
 C {lab_pin.sym} 1780 1700 0 0 {name=l234 lab=nref}
 C {lab_pin.sym} 1820 1730 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1820 1700 0 0 {name=l236 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2100 1700 0 0 {name=Ck model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1670 0 0 {name=l254 lab=y}
+C {lab_pin.sym} 2100 1730 0 0 {name=l255 lab=nref}
+T {Ck ~60 fF, fast-end kick cancel: when fast ends every gate g rises against
+its m by dVsg(D) (~n UT ln 60) and the chain puts ~11 fC into y (1.1 mV on C2,
+4 mV at vout); nref falls by its own log step (~0.18 V) and takes it back.
+Both steps go as n UT ln(I_fast/I_ctl). 0.6 % of C2 on y (Tz)} 2140 1610 0 0 0.2 0.2 {}

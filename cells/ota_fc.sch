@@ -8,6 +8,7 @@ E {}
 T {ota_fc (A2): folded cascode, PMOS input, PMOS common-source output stage, Miller Cc with nulling Rz.
 Follower in the DC loop (inp = va, inn = y, out = vx) driving Ra (625 kOhm to vref) and C2.
 Bias: 0.5 uA sunk from ib; tail 3 uA, folded branches 0.75 uA, output 4 uA; about 10 uA in all.
+Cin on inp holds the attenuator tap against the tail's coupling through M1's well.
 Power-down (en_h = 0): PMOS gates to vdd, NMOS gates to vss, out high impedance.} -1000 -1250 0 0 0.3 0.3 {}
 C {iopin.sym} -1000 -1000 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1000 -900 0 0 {name=p2 lab=vss}
@@ -75,7 +76,8 @@ C {lab_pin.sym} 320 -270 0 0 {name=l35 lab=f1}
 C {lab_pin.sym} 320 -300 0 0 {name=l36 lab=tail}
 T {input pair, 1.5 uA each, near weak inversion (gm ~32 uS);
 1800 um2 each -> sigma(Vos) 0.15 mV. Bulk on the common source: with the well at vdd
-the gate-bulk capacitance (~2 pF) loaded y and set vx = (1 + Cy/C2) va, 19 % low Tz} 340 -390 0 0 0.2 0.2 {}
+the gate-bulk capacitance (~2 pF) loaded y and set vx = (1 + Cy/C2) va, 19 % low Tz;
+on the common source it couples inp to the tail instead, which Cin holds} 340 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=M2 l=6u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 580 -300 0 0 {name=l38 lab=inn}
@@ -102,6 +104,13 @@ C {sg13g2_pr/cap_cmim.sym} 2700 -300 0 0 {name=Cc model=cap_cmim w=51e-6 l=51e-6
 C {lab_pin.sym} 2700 -330 0 0 {name=l51 lab=cz}
 C {lab_pin.sym} 2700 -270 0 0 {name=l52 lab=out}
 T {Cc ~3.9 pF: GBW = gm1/(2 pi Cc) ~1.2 MHz} 2720 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -300 0 0 {name=Cin model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -330 0 0 {name=l127 lab=inp}
+C {lab_pin.sym} 3000 -270 0 0 {name=l128 lab=vss}
+T {Cin ~2 pF: inp is the 750 kOhm attenuator tap; with the wells on the tail,
+M1's gate-well capacitance (~3 pF) let inp follow the tail above ~50 kHz, M1 lost
+its share of the signal and the local loop's margin fell to 33 deg; 1-5 pF hold inp
+(2 pF gives the most margin); its pole with the tap (~100 kHz) is far above the band} 3020 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=Mc1 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l53 lab=o1}
 C {lab_pin.sym} 280 0 0 0 {name=l54 lab=vcn}

@@ -143,5 +143,16 @@ Found in design
      - A2's inverting-input device, with its well at vdd, put about 2.3 pF on y; vx then read
        1.235·va and the transimpedance was 19 % low.
      - major
-     - The input pair's wells sit on their common source.
-     - function_typical row; the integrator loop's margin fell to 33° and is open.
+     - The input pair's wells sit on their common source. A 2 pF cmim on A2's inp holds the
+       attenuator tap, which the wells' capacitance to the tail had coupled to it (the
+       integrator loop's margin had fallen to 33°).
+     - function_typical and stability_integrator rows.
+   * - D3
+     - C2 kept about 130 mV from the wake transient while pre held va at vref, and drove
+       0.5 nA into iin when pre ended; fast mode ended on its overshoot and 7 mV remained at 3 ms.
+       The fast-to-normal step of I_ctl put another 4 mV on vout through the pseudo-resistor's
+       gates.
+     - major
+     - C2 is shorted while pre is held (pre_hb, a new port of integ); a 60 fF cmim from y to the
+       keeper diode nref gives back the charge that the gates inject at the end of fast mode.
+     - settle row at every corner.

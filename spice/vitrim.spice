@@ -32,7 +32,7 @@ xbuf vdd vss vo vout ib_buf en_h vout buffer
 
 * DC loop: attenuator (in divider), integrator A2 with R2 and C2, cutoff DAC
 xa2  vdd vss va y vx ib_a2 en_h ota_fc
-xint y vx vref ictl en_h vdd vss integ
+xint y vx vref ictl en_h vdd vss pre_hb integ
 xdac fc0_h fc1_h fc2_h fc3_h fc4_h fc5_h fc6_h fc7_h fast_h ib_dac ictl vdd vss dac
 
 * transconductor: divider, A3 and A4, Ra trim switches

@@ -15,6 +15,8 @@ from pathlib import Path
 from vitrim import ngspice
 
 SETTLE_END = 12e-3
+# largest time steps of the power-up run: the first, then the retries after "timestep too small"
+SETTLE_STEPS = ("5u", "2u", "1u")
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
@@ -90,9 +92,18 @@ def simulate(header, netlist, folder, name, deck, params=None, top=None, start=N
 
     if start is None:
         raw = folder / f"{name}_settle.raw"
-        settle = (f"{heads}{settle_circuit(circuit)}\n{extra}\n.control\n"
-                  f"tran 1u {SETTLE_END} {SETTLE_END - 5e-6} 5u uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
-        ngspice.run(settle, folder, f"{name}_settle")
+        # the power-up run only finds a starting point, which Newton then checks; when the kit's
+        # MOS models stop it with "timestep too small" (seen at the end of fast mode, where the
+        # level shifters flip), it is run again with a smaller largest step, which passes there
+        for step in SETTLE_STEPS:
+            settle = (f"{heads}{settle_circuit(circuit)}\n{extra}\n.control\n"
+                      f"tran 1u {SETTLE_END} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
+            try:
+                ngspice.run(settle, folder, f"{name}_settle")
+                break
+            except ngspice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or step == SETTLE_STEPS[-1]:
+                    raise
         start = folder / f"{name}.ns"
         start.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
 

@@ -36,7 +36,8 @@ Vf7 fc7 0 {vdd*(floor(code/128)-2*floor(code/256))}
 Vfa fa 0 {vdd*fast}
 
 XA2 vdd 0 va y vx iba2 en_h ota_fc
-XI y vx vref ictl en_h vdd 0 integ
+* pre_hb at vdd: the C2 reset that acts during precharge is off
+XI y vx vref ictl en_h vdd 0 vdd integ
 XD fc0 fc1 fc2 fc3 fc4 fc5 fc6 fc7 fa ibd ictl vdd 0 dac
 Rl vx vref 625k
 Es s0 vref vref vx 1e-3

@@ -46,8 +46,33 @@ tail and bias branches cut to stay inside 12 µA.
 follows va, that capacitance draws jωC·va through C2, and vx = (1 + Cy/C2)·va: the function
 bench read 0.816 GΩ at tt (the fourier coefficients of va and vx gave the 1.235 ratio in phase).
 The pair's wells now sit on its common source, which bootstraps the gate-bulk capacitance, and
-the bench reads 0.99 GΩ. The cost is the local loop's phase margin, which fell from 53° to 33°
-(stb bench, tt, schematic); it is listed as open.
+the bench reads 0.99 GΩ. The cost was the local loop's phase margin, which fell from 53° to 33°
+(stb bench, tt, schematic); see the next entry.
+
+**Integrator loop margin of 33° with the input wells on the tail.** inp is the attenuator tap,
+a 750 kΩ node. On the common source, M1's gate-to-well capacitance (about 3 pF) tied inp to the
+tail, so above about 50 kHz inp followed the tail, M1 lost its share of the signal and the
+transconductance from y fell away: a pole near 100 kHz in a loop that crosses at several
+hundred kHz. A block deck (A2, integ, dac, Ra as rppd, the 3R:R attenuator as rppd) gave 33.5°
+at 345 kHz, as the whole circuit did. A 2 pF cmim from inp to vss (Cin, in ota_fc) now holds
+the tap; 1 to 5 pF all give more than 56° at every corner, and 2 pF gives the most. The stb
+bench reads 63.8° at 579 kHz at tt. Its pole with the tap, near 100 kHz, is far above the band.
+
+**Wake settled at 1.26 ms with 7.3 mV left at 3 ms.** The kick did not come at the end of fast
+mode. During the wake transient, before pre, y swung by ±0.7 V and C2 picked up 130 mV. pre holds
+vout, and so va, at vref, so the integrator had no input and kept that charge. When pre ended,
+the 130 mV on vx drove 0.52 nA into iin and pushed vout to −0.48 V. The 600 Hz fast mode had
+0.8 ms left to recover and ended on its overshoot (+22 mV), which the 10 Hz loop then left at
+7 mV. A 1/1 PMOS in integ (Mrst, gate on pre_hb, a new port) now shorts C2 while pre is held,
+so A2 follows va and fast mode starts from an empty C2. The settle bench at tt reads 0.63 ms.
+
+**Fast-to-normal step put 4 mV on vout.** With the pre kick gone, the end of fast mode was the
+largest error left. When I_ctl falls by about 60 times, each gate g rises against its middle node
+by ΔVsg(D) ≈ n·UT·ln 60. The chain's inner nodes rose by 75–100 mV and about 11 fC drained into
+y (1.1 mV on C2, 4.3 mV at vout, 4.1 mV at 3 ms). A 60 fF cmim (Ck) from y to nref, the keeper's
+NMOS diode, gives the charge back: nref falls by its own log step (0.18 V) at the same moment.
+Both steps scale as n·UT·ln(I_fast/I_ctl). err_end is now 0.2 mV at tt and ss_cold and 0.4 mV at
+ff_hot. Ck adds 0.6 % of C2 on y, which the tz trim absorbs.
 
 **Level-shifter currents in the pseudo-resistor did not match.** A global NMOS current copy ran
 at 3.4 V of drain voltage, so the two devices of each stage's level shift carried unequal
@@ -105,6 +130,15 @@ when pre rises. A minimum-size NMOS clamp, on while pre_h is low, now holds the 
 case-sensitive edit left the 2 fF out-to-iin coupling outside the probe, and the margin read
 about 1° high with no error. The edit is now case-insensitive, and Cf has its own pin (cf) so
 that the top-level probe at A1's input breaks every path of the loop.
+
+**"Timestep too small" in the small-signal benches' power-up runs.** After the C2 changes, the
+power-up transient that gives stb its starting point stopped now and then at the end of fast
+mode, where the level shifters flip (1.003–1.004 ms, "trouble with node vdd"). It hit a
+different loop for each small change of size (int with Cin at 36.5 µm, tia with Ck at 6.4 µm,
+tia_pre with Ck at 6.3 µm), and the sizes beside them went through. The kit's MOS models fail
+numerically there; the circuit is not at fault. The same run with a largest step of 2 µs instead
+of 5 µs passes. vitrim.opstart now runs it again at 2 µs, then 1 µs, when the first run stops for
+that reason. Only the starting point comes from this run, and Newton iteration still checks it.
 
 **"Timestep too small" in the precharge kick bench.** The transient ran with very tight
 tolerances. It now runs at reltol 1e-5 and takes leakage from a separate .op.
