@@ -2,7 +2,7 @@ vitrim supply: enabled current at the typical corner, and power-down current
 * vdd ramps up with vddd absent (the macro must stay off), then vddd comes up with en low,
 * then en is high from 0.5 ms to 1 ms, then low again. Currents are averages over a window
 * of the transient (never from .op, which the run skips with uic), summed over vdd and the
-* macro's vddd pins. Codes are 0 here, since their drivers must not lead vddd.
+* macro's vddd pins. Codes are 0 here, since their drivers must not come up before vddd.
 .param tzcode=0 fccode=0 mode_pre=0 mode_fast=0
 vdd_src  vdd_s  0 pwl(0 0 10u {vdd})
 rdd      vdd_s  vdd 0.5

@@ -61,7 +61,7 @@ T {input (+): matched to M1, same well} 350 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RZ w=0.5e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=o1}
 C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=cz}
-T {Rz ~ 210 kOhm >> 1/gm6 (~80 k): LHP zero ~ 200 kHz adds lead at the loop crossover} 630 -140 0 0 0.2 0.2 {}
+T {Rz ~ 210 kOhm >> 1/gm6 (~80 k): LHP zero ~ 200 kHz raises the phase at the loop crossover} 630 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=CC model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 1 {name=l31 lab=cz}
 C {lab_pin.sym} 800 -70 0 1 {name=l32 lab=out}
