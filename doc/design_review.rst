@@ -51,8 +51,8 @@ First review
      - major
      - pre switches 1 MΩ ∥ 4.6 pF across A1 for 7 clock cycles; the off switch on the iin side
        leaks under 1 pA.
-     - settle bench from power-up into power-down, with no .ic on iin; the margin with pre held
-       is printed by stb where its operating point converges (open).
+     - settle bench from power-up into power-down, with no .ic on iin; the stb bench prints the
+       margin with pre held (107° to 121°).
    * - DR6
      - A 600 Hz fast cutoff could not finish acquiring the offset error in 0.8 ms.
      - major
@@ -113,7 +113,8 @@ Second review
        32 µm instead of 56 µm), which raises the damping to about 0.58.
      - settle, settle_mismatch and stability_tia_fast rows. With the DAC's fast device back at
        56 µm (1.05 kHz) the settle bench at tt missed in the nominal run and in all 10 samples,
-       vout still 29 to 63 mV off at 3 ms; at 600 Hz it settles in 0.97 to 1.29 ms.
+       vout still 29 to 63 mV off at 3 ms; at 600 Hz the same netlists settled in 0.97 to 1.29 ms,
+       and with the integrator fixes of D3 in 0.12 to 0.90 ms.
    * - R2
      - The drawn core held only the rppd divider, so the extracted ac and noise benches would
        contain no extracted transistor and no coupling between the amplifiers and n3, n4, v4 or iin.

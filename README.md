@@ -29,9 +29,10 @@ matching rather than on a giant resistor. The analog core uses sg13_hv devices o
 ```
 
 In the passband vout − vref = −I_in·Req with Req = M1·M2·Ra/k = 20 · 20 · 625 kΩ · 4 = 1 GΩ.
-A4 makes the current in MRb1 twenty times that in Rb1, A3 does the same for MRb2 and Rb2, and
-the integrator follows the attenuated output, so vx carries a quarter of the signal and the
-leakage. Below f_L = 1/(2π·R2·C2) the integrator takes over and nulls any DC at vout. The
+A3 holds n3 at vref, so Ra's current flows on through Rb2 and sets v3; a twentieth of it
+passes through MRb2 (20 Rb2) into n4, where A4 does the same with Rb1 and MRb1. The current fed
+back into iin is then Ra's current divided by 400. The integrator follows the attenuated output,
+so vx carries a quarter of the signal and of the leakage. Below f_L = 1/(2π·R2·C2) the integrator takes over and nulls any DC at vout. The
 design basis is "CMOS Transimpedance Amplifier for Biosensor Signal Acquisition" (Ibrahim,
 University of Waterloo, 2014), sections 3.2 (feedback transconductor), 3.3 (low-frequency
 suppression) and 4.3 (amplifiers).
@@ -45,30 +46,30 @@ ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
-| transimpedance at the default code (GΩ) | function | 0.996 | 1.092 | 0.903 | 0.95–1.05 at tt, 0.80–1.25 | met |
-| transimpedance error after trim, 0–70 °C, 3.0–3.6 V (%) | trim | ≤ 0.91 | ≤ 1.50 | ≤ 0.97 | ≤ 5 | met |
-| same, 20 mismatch samples at tt (%) | trim | ≤ 0.41 | | | ≤ 5 | met (yield 20 of 20) |
-| pre-trim transimpedance at 27 °C, 3.3 V (GΩ) | trim | 1.0006 | 1.0999 | 0.9001 | reported | σ/mean 0.21 % over 20 samples |
-| upper −3 dB edge (Hz) | ac | 2014 | 1684 | 2418 | ≥ 1000 | met on the schematic; extracted core pending |
-| output move for ±0.9 nA DC (mV) | dc | 0.037 | 0.034 | 0.016 | ≤ 20 | met; ≤ 0.076 over 20 samples |
-| low cutoff at code 0 (Hz) | cutoff | 0.52 | 0.40 | 0.72 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
-| low cutoff at code 255 (Hz) | cutoff | 144 | 110 | 192 | ≥ 100 | met |
-| settling from enable to 10 mV, 10 Hz code (ms) | settle | 1.26 | 0.97 | 1.13 | ≤ 2 | met; ≤ 1.29 over 10 samples |
+| transimpedance at the default code (GΩ) | function | 0.991 | 1.087 | 0.898 | 0.95–1.05 at tt, 0.80–1.25 | met |
+| transimpedance error after trim, 0–70 °C, 3.0–3.6 V (%) | trim | ≤ 0.98 | ≤ 0.95 | ≤ 1.31 | ≤ 5 | met |
+| same, 20 mismatch samples at tt (%) | trim | ≤ 0.93 | | | ≤ 5 | met (yield 20 of 20) |
+| pre-trim transimpedance at 27 °C, 3.3 V (GΩ) | trim | 0.995 | 1.094 | 0.895 | reported | σ/mean 0.27 % over 20 samples |
+| upper −3 dB edge (Hz) | ac | 2043 | 1713 | 2447 | ≥ 1000 | met on the schematic; extracted core pending |
+| output move for ±0.9 nA DC (mV) | dc | 0.036 | 0.050 | 0.082 | ≤ 20 | met; ≤ 0.14 over 20 samples |
+| low cutoff at code 0 (Hz) | cutoff | 0.52 | 0.40 | 0.73 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
+| low cutoff at code 255 (Hz) | cutoff | 145 | 110 | 194 | ≥ 100 | met |
+| settling from enable to 10 mV, 10 Hz code (ms) | settle | 0.63 | 0.12 | 0.66 | ≤ 2 | met; ≤ 0.90 over 10 samples |
 | input noise, 1 Hz–1 kHz, .noise estimate (pA rms) | noise | 3.52 | 3.45 | 3.68 | ≤ 30 | met on the schematic; extracted core pending |
-| supply current, enabled (µA) | supply | 41.2 | | | ≤ 100 at tt | met |
+| supply current, enabled (µA) | supply | 41.3 | | | ≤ 100 at tt | met |
 | power-down current at 70 °C (nA) | supply | 0.53 | 0.24 | 2.99 | ≤ 50 | met |
-| TIA loop phase margin (°) | stb | 61.6 | 63.1 | 59.9 | ≥ 45 | met |
-| TIA loop with fast held (°) | stb | 58.7 | 60.7 | 56.5 | ≥ 45 | met |
-| integrator amplifier loop (°) | stb | 33.3 | 34.2 | 32.1 | ≥ 45 | open |
+| TIA loop phase margin (°) | stb | 60.8 | 62.4 | 59.1 | ≥ 45 | met |
+| TIA loop with fast held (°) | stb | 57.8 | 59.8 | 55.6 | ≥ 45 | met |
+| integrator amplifier loop (°) | stb | 63.8 | 65.5 | 61.4 | ≥ 45 | met |
 | transconductor stages A3, A4 (°) | stb | 85.4, 64.2 | 88.5, 68.4 | 81.3, 59.1 | ≥ 45 | met |
 | output buffer, 10 pF (°) | stb | 66.6 | 70.5 | 61.8 | ≥ 45 | met |
 | bias start-up, ramp or en edge (µs) | startup | 6.4 | 7.0 | 5.8 | ≤ 50 | met |
 | A1 open-loop gain (dB) | a1_gain | 121.8 | 122.5 | 118.0 | ≥ 100 | met |
 | model agreement, linearity; logic bench, reset, flow | — | | | | | not built yet |
 
-Printed alongside (same run): the TIA margin with pre held is 121°, 107° and 114°, and with the
-input open 73°, 77° and 75° (tt, ss_cold, ff_hot); the function bench's THD at 0.8 nApp is 0.18 %,
-0.12 % and 0.19 %, and vx spans −0.027 to −0.229 V about vref at tt with 0.5 nA of DC; the cutoff at
+Printed alongside (same run): the TIA margin with pre held is 115°, 107° and 121°, and with the
+input open 75°, 76° and 73° (tt, ss_cold, ff_hot); the function bench's THD at 0.8 nApp is 0.15 %,
+0.08 % and 0.16 %, and vx spans −0.027 to −0.229 V about vref at tt with 0.5 nA of DC; the cutoff at
 code 1 is 1.03 Hz at tt. The simulation's rppd resistors make thermal noise (the rppd_noise bench
 reads 1.000 of √(4kTR) at every corner), so the noise figure counts them. Everything not yet met or
 built is listed in `signoff/pending`.
