@@ -63,8 +63,9 @@ First review
        controller counts before the analog is alive.
      - major
      - Shifters preset low on a vdd ramp; the controller counts only after ok.
-     - supply bench prints ipd_novddd_na (vdd ramp with vddd at 0); vddd first with vdd late is
-       open.
+     - supply bench prints ipd_novddd_na (vdd ramp with vddd at 0); the order bench (vddd first,
+       en requested, vdd late) holds pre until vdd is up and settles in time (order_pre_after_vdd
+       and order_settle rows).
    * - DR8
      - The divider's node capacitance adds a pole inside A3's and A4's loops.
      - minor
@@ -157,3 +158,9 @@ Found in design
      - C2 is shorted while pre is held (pre_hb, a new port of integ); a 60 fF cmim from y to the
        keeper diode nref gives back the charge that the gates inject at the end of fast mode.
      - settle row at every corner.
+   * - D4
+     - With vdd absent the ok down-shifter read its own first stage as 0 and gave ok = 1, so the
+       controller counted before the analog supply was up, the second half of DR7.
+     - major
+     - Both stages of lvlshift_dn invert on vddd; the first takes ok_h on its hv gates.
+     - order_pre_after_vdd row.

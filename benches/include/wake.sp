@@ -1,11 +1,13 @@
 * wake controller vitrim_wake (Icarus, through d_cosim; its .model wake_logic is in the deck)
 * driving en, pre and fast;
-* en_req rises at twake, the 32.768 kHz clock (from 30 us) and rst_n (released at 25 us)
-* come through 1 kOhm with 10 ns edges
-vclk  clks  0 pulse(0 {vddd} 30u 10n 10n 15.25u 30.5176u)
+* en_req rises at twake, the 32.768 kHz clock (from 3 us) and rst_n (released at 40 us) come
+* through 1 kOhm with 10 ns edges. The clock runs during reset, as on the chip: the flops take
+* their reset at a clock edge in simulation, and none came before the release otherwise, which
+* left pre and fast unknown for a cycle
+vclk  clks  0 pulse(0 {vddd} 3u 10n 10n 15.25u 30.5176u)
 rclk  clks  clka 1k
 cclk  clka  0 20f
-vrst  rsts  0 pwl(0 0 25u 0 25.01u {vddd})
+vrst  rsts  0 pwl(0 0 40u 0 40.01u {vddd})
 rrst  rsts  rsta 1k
 crst  rsta  0 20f
 vreq  reqs  0 pwl(0 0 {twake} 0 {twake+10n} {vddd})

@@ -124,6 +124,12 @@ when pre rises. A minimum-size NMOS clamp, on while pre_h is low, now holds the 
 (a new vref pin on the cell). The iin-side switch then sees about 0 V, and its leakage fell from
 3.7 fA to 0.1 fA at tt.
 
+**ok read 1 while vdd was absent.** lvlshift_dn inverted ok_h on vdd and again on vddd. With vdd
+at zero the first stage's output sat at 0, so the second stage gave ok = 1, and with vdd late the
+wake controller counted its precharge and fast windows before the analog supply was there (the
+order bench at tt had pre rising 70 µs before vdd). Both stages now invert on vddd, the first one
+taking ok_h on its hv gates, so ok is 0 while vdd is absent; pre now rises 54 µs after vdd.
+
 ## Benches
 
 **A loop-gain probe left a coupling capacitor outside the loop.** After a rename, a
@@ -165,3 +171,9 @@ too small" in the settle and function benches. These benches now start at power-
 ramping from zero in 20 µs, uic), which is also the state the macro meets in use. The supply
 bench also needed its supply decoupling (10 nF), without which the step at enable stalled the
 time step at node vdd.
+
+**pre and fast unknown for a cycle after en_req.** The wake stimulus released rst_n before the
+first clock edge, and the controller's flops take their asynchronous reset only at an event in
+simulation, so they were never reset and pre and fast went unknown at the first edge after
+en_req (the dac bridge drove them to half vddd at ff_hot). The clock now runs during reset, as on
+the chip, from 3 µs, and rst_n is released at 40 µs.

@@ -13,7 +13,7 @@ at the corners named. Open items are also in `signoff/pending`.
 | DR4 A1's gain | a1_gain `a0_db` at every corner; ac `f_hi_hz` | A0 121.8, 122.5, 118.0 dB; f_hi 2043, 1713, 2447 Hz | shown |
 | DR5 wake precharge | settle from power-up into power-down, no .ic on iin; `t_pre_end_ms`; stb `pm_tia_pre_deg` | pre ends 0.32 ms after enable at tt; settle 0.63 ms at tt; margin with pre held 115°, 107°, 121° | shown |
 | DR6 fast window | settle `t_settle_ms`; stb `pm_fast_deg` | settle 0.63, 0.12, 0.66 ms; margin with fast held 57.8°, 59.8°, 55.6° | shown; the fast cutoff was lowered to about 600 Hz by case R1 |
-| DR7 supply order | supply `ipd_novddd_na` (vdd ramps with vddd at 0) | 0.06 to 3.1 nA (tt at 27 °C to ff_hot at 70 °C) | vdd first shown; vddd first with vdd late is pending |
+| DR7 supply order | supply `ipd_novddd_na` (vdd ramps with vddd at 0); order `pre_after_vdd_us`, `t_settle_ms` (vddd first, en requested, vdd late) | 0.06 to 3.1 nA (tt at 27 °C to ff_hot at 70 °C); ORDER_FIGURES | shown |
 | DR8 divider poles | stb `pm_gm1_deg`, `pm_gm2_deg` with the kit's rppd capacitance | A3 85.4°, 88.5°, 81.3°; A4 64.2°, 68.4°, 59.1° | shown on the schematic; the extracted divider is pending |
 | DR9 cutoff codes | cutoff `fl_min_hz` (code 0), `fl_code1_hz`, `fl_max_hz` (code 255) | code 0: 0.52, 0.40, 0.73 Hz; code 1: 1.03, 0.80, 1.40 Hz; code 255: 145, 110, 194 Hz | shown |
 | DR10 controller leakage | flow leakage figure | — | pending: the flow is not built |
