@@ -39,8 +39,8 @@ suppression) and 4.3 (amplifiers).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vitrim.toml` on the schematic netlists of the
-leaf cells through the hand-written top level (no layout is extracted yet), with the wake
+Every figure below comes from one `signoff run signoff/vitrim.toml` in a clean clone (the CI run)
+on the schematic netlists of the leaf cells through the hand-written top level (no layout is extracted yet), with the wake
 controller running in ngspice's d_cosim where the bench names it. Corners: tt (3.3 V, 27 °C),
 ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C).
 
@@ -51,10 +51,11 @@ ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °
 | same, 20 mismatch samples at tt (%) | trim | ≤ 0.93 | | | ≤ 5 | met (yield 20 of 20) |
 | pre-trim transimpedance at 27 °C, 3.3 V (GΩ) | trim | 0.995 | 1.094 | 0.895 | reported | σ/mean 0.27 % over 20 samples |
 | upper −3 dB edge (Hz) | ac | 2043 | 1713 | 2447 | ≥ 1000 | met on the schematic; extracted core pending |
-| output move for ±0.9 nA DC (mV) | dc | 0.036 | 0.050 | 0.082 | ≤ 20 | met; ≤ 0.14 over 20 samples |
+| output move for ±0.9 nA DC (mV) | dc | 0.029 | 0.109 | 0.069 | ≤ 20 | met; ≤ 0.14 over 20 samples |
 | low cutoff at code 0 (Hz) | cutoff | 0.52 | 0.40 | 0.73 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
 | low cutoff at code 255 (Hz) | cutoff | 145 | 110 | 194 | ≥ 100 | met |
-| settling from enable to 10 mV, 10 Hz code (ms) | settle | 0.63 | 0.12 | 0.66 | ≤ 2 | met; ≤ 0.90 over 10 samples |
+| settling from enable to 10 mV, 10 Hz code (ms) | settle | 0.64 | 0.13 | 0.66 | ≤ 2 | met; ≤ 0.90 over 10 samples |
+| settling after a late vdd, vddd first (ms) | order | 0.59 | 0.08 | 0.62 | ≤ 2 (own row) | met; pre starts 58 µs after vdd |
 | input noise, 1 Hz–1 kHz, .noise estimate (pA rms) | noise | 3.52 | 3.45 | 3.68 | ≤ 30 | met on the schematic; extracted core pending |
 | supply current, enabled (µA) | supply | 41.3 | | | ≤ 100 at tt | met |
 | power-down current at 70 °C (nA) | supply | 0.53 | 0.24 | 2.99 | ≤ 50 | met |
@@ -122,4 +123,5 @@ items, `signoff/pending`, which CI prints.
 | vitrim/ | Python: stability probe, trim, post scripts, measurements |
 | signoff/ | sign-off configuration, the locked limits, the open items |
 | tests/ | unit tests, test cases and planted faults |
-| docs/ | design notes, failures, review table |
+| docs/ | failures met in design, the review findings with their runs |
+| doc/design_review.rst | the design review's cases, severities, fixes and covering tests |
