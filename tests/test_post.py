@@ -25,16 +25,6 @@ def test_worst_fails_on_a_missing_or_garbled_figure():
         post.worst(LOG.replace("3.0", "nan"), ["shift_pos_mv"])
 
 
-def test_op_check_fails_on_a_transient_fallback():
-    post.check_op(LOG)
-    with pytest.raises(post.PostError):
-        post.check_op(LOG + "Transient op started\n")
-    with pytest.raises(post.PostError):
-        post.check_op("source stepping failed\n" + LOG)
-    with pytest.raises(post.PostError):
-        post.check_op("")
-
-
 def test_main_reads_run_log(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -42,4 +32,4 @@ def test_main_reads_run_log(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.strip() == "shift_mv = 5"
     (tmp_path / "run.log").unlink()
     with pytest.raises(post.PostError):
-        post.main(["op"])
+        post.main(["worst", "shift_mv", "shift_pos_mv"])

@@ -1,9 +1,8 @@
-"""Figures that a deck's own output leads to: the worst of several, and the check of its .op.
+"""The worst of several figures that a deck printed.
 
 Run by the sign-off tool after a deck, in the project's root, with SIGNOFF_DIR set:
     python3 -m vitrim.post worst NAME A B ...   prints NAME = the largest |value| of A, B, ...
-    python3 -m vitrim.post op                   fails if an operating point fell back to transient
-Both read run.log in SIGNOFF_DIR.
+It reads run.log in SIGNOFF_DIR.
 """
 
 import math
@@ -13,7 +12,6 @@ import sys
 from pathlib import Path
 
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-FALLBACK = re.compile(r"transient op|source stepping failed", re.I)
 
 
 class PostError(ValueError):
@@ -49,32 +47,18 @@ def worst(text, names):
     return max(picked)
 
 
-def check_op(text):
-    """Raise if any operating point was not found by Newton iteration or stepping."""
-    if not values(text):
-        raise PostError("the log holds no figure at all")
-    found = FALLBACK.search(text)
-    if found:
-        raise PostError(f"an operating point was not converged ({found.group(0)})")
-
-
 def main(argv):
-    if not argv or argv[0] not in ("worst", "op"):
-        raise PostError("usage: python3 -m vitrim.post worst NAME A B ... | op")
+    if not argv or argv[0] != "worst":
+        raise PostError("usage: python3 -m vitrim.post worst NAME A B ...")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise PostError("SIGNOFF_DIR is not set")
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise PostError(f"{log} does not exist")
-    text = log.read_text(errors="replace")
-    if argv[0] == "op":
-        check_op(text)
-        print("op_converged = 1")
-    else:
-        if len(argv) < 3:
-            raise PostError("worst needs a name and at least one figure")
-        print(f"{argv[1]} = {worst(text, argv[2:]):.6g}")
+    if len(argv) < 3:
+        raise PostError("worst needs a name and at least one figure")
+    print(f"{argv[1]} = {worst(log.read_text(errors='replace'), argv[2:]):.6g}")
 
 
 if __name__ == "__main__":

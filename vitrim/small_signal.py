@@ -22,6 +22,13 @@ def figure(output, name):
     return found[name]
 
 
+def dc_shifts(zero, pos, neg):
+    """Output moves (mV) at +0.9 nA and -0.9 nA from the 0 nA output, and the larger magnitude."""
+    shifts = {"shift_pos_mv": pos - zero, "shift_neg_mv": neg - zero}
+    shifts["shift_mv"] = max(abs(value) for value in shifts.values())
+    return shifts
+
+
 def run(bench):
     header, netlist, folder = ngspice.environment()
     deck = DECKS[bench].read_text()
@@ -39,11 +46,9 @@ def run(bench):
             output = opstart.simulate(header, netlist, folder, f"dc_{name}", deck, {"idc": current})
             moved[name] = figure(output, "vout_mv")
             print(f"vx_{name}_v = {figure(output, 'vx_v'):.6g}")
-        shifts = {"pos": moved["pos"] - moved["zero"], "neg": moved["neg"] - moved["zero"]}
         print(f"offset_mv = {moved['zero']:.6g}")
-        print(f"shift_pos_mv = {shifts['pos']:.6g}")
-        print(f"shift_neg_mv = {shifts['neg']:.6g}")
-        print(f"shift_mv = {max(abs(shifts['pos']), abs(shifts['neg'])):.6g}")
+        for name, value in dc_shifts(moved["zero"], moved["pos"], moved["neg"]).items():
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
