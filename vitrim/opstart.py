@@ -14,7 +14,9 @@ from pathlib import Path
 
 from vitrim import ngspice
 
-SETTLE_END = 12e-3
+# fast mode ends at 1 ms; by 3 ms every node but the 10 Hz loop's own state is settled, and
+# Newton takes that from there (12 ms gave the same operating points at twice the cost)
+SETTLE_END = 3e-3
 # largest time steps of the power-up run: the first, then the retries after "timestep too small"
 SETTLE_STEPS = ("5u", "2u", "1u")
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
@@ -71,13 +73,12 @@ def converged(log):
         raise ngspice.SimulationError(f"an operating point needed '{found.group(0)}'")
 
 
-def simulate(header, netlist, folder, name, deck, params=None, top=None, start=None):
-    """Run deck (a bench without models) after its settling run; return the bench's output.
+def heads(header, netlist, title):
+    return f"{title}\n.include {header}\n.include {netlist}\n"
 
-    params override the deck's .param values; top, if given, replaces the top level that the
-    bench includes (the loop probes of the stability bench); start, if given, is the nodeset
-    file of an earlier settling run of the same circuit at the same conditions, used in place of
-    a new one."""
+
+def prepare(folder, name, deck, params=None, top=None):
+    """(title, circuit, control, parameter lines) of a bench, with its top level replaced if given."""
     folder = Path(folder)
     title, circuit, control = split(deck)
     extra = "\n".join(f".param {key}={value}" for key, value in (params or {}).items())
@@ -88,27 +89,48 @@ def simulate(header, netlist, folder, name, deck, params=None, top=None, start=N
         if ".include benches/include/dut.sp" not in circuit or ".include spice/vitrim.spice" not in dut:
             raise ngspice.SimulationError("the bench does not take the macro from benches/include/dut.sp")
         circuit = circuit.replace(".include benches/include/dut.sp", dut.replace(".include spice/vitrim.spice", f".include {top_file}"))
-    heads = f"{title}\n.include {header}\n.include {netlist}\n"
+    return title, circuit, control, extra
 
+
+def power_up(header, netlist, folder, name, deck, params=None):
+    """Run the power-up transient of a bench and return the file of .nodeset lines it gives.
+
+    One power-up serves every analysis of one bench run that starts from the same circuit: other
+    inputs, codes, modes or loop breaks are found from it by Newton iteration, which the run's
+    convergence check still holds to."""
+    folder = Path(folder)
+    title, circuit, _, extra = prepare(folder, name, deck, params)
+    raw = folder / f"{name}_settle.raw"
+    # the power-up run only finds a starting point, which Newton then checks; when the kit's
+    # MOS models stop it with "timestep too small" (seen at the end of fast mode, where the
+    # level shifters flip), it is run again with a smaller largest step, which passes there
+    for step in SETTLE_STEPS:
+        settle = (f"{heads(header, netlist, title)}{settle_circuit(circuit)}\n{extra}\n.control\n"
+                  f"tran 1u {SETTLE_END} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
+        try:
+            ngspice.run(settle, folder, f"{name}_settle")
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == SETTLE_STEPS[-1]:
+                raise
+    start = folder / f"{name}.ns"
+    start.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
+    return start
+
+
+def simulate(header, netlist, folder, name, deck, params=None, top=None, start=None):
+    """Run deck (a bench without models) from an operating point; return the bench's output.
+
+    params override the deck's .param values; top, if given, replaces the top level that the
+    bench includes (the loop probes of the stability bench); start, if given, is the nodeset
+    file of a power-up run of the same bench run (power_up), used in place of a new one."""
+    folder = Path(folder)
     if start is None:
-        raw = folder / f"{name}_settle.raw"
-        # the power-up run only finds a starting point, which Newton then checks; when the kit's
-        # MOS models stop it with "timestep too small" (seen at the end of fast mode, where the
-        # level shifters flip), it is run again with a smaller largest step, which passes there
-        for step in SETTLE_STEPS:
-            settle = (f"{heads}{settle_circuit(circuit)}\n{extra}\n.control\n"
-                      f"tran 1u {SETTLE_END} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
-            try:
-                ngspice.run(settle, folder, f"{name}_settle")
-                break
-            except ngspice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or step == SETTLE_STEPS[-1]:
-                    raise
-        start = folder / f"{name}.ns"
-        start.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
+        start = power_up(header, netlist, folder, name, deck, params)
+    title, circuit, control, extra = prepare(folder, name, deck, params, top)
 
     # from the settled point Newton needs more than the default 100 iterations on the
     # picoampere nodes of the pseudo-resistor at the lowest cutoff codes
-    output = ngspice.run(f"{heads}{circuit}\n{extra}\n.include {start}\n.option itl1=2000\n{control}\n.end\n", folder, name)
+    output = ngspice.run(f"{heads(header, netlist, title)}{circuit}\n{extra}\n.include {start}\n.option itl1=2000\n{control}\n.end\n", folder, name)
     converged(output)
     return output

@@ -4,7 +4,7 @@ The sign-off tool runs this once for each corner and sample. Each loop is broken
 pin of its amplifier: the top level is read with that pin moved to its own net, and a probe
 (a zero-volt source carrying the injected voltage, and a current source into the driving net)
 joins the two again. The kit's rppd models carry their own parasitic capacitance to the body. Each loop's
-operating point comes from its own settling run (vitrim.opstart).
+operating point comes from one power-up run of the unbroken loop in its mode (vitrim.opstart).
 """
 
 import sys
@@ -77,10 +77,16 @@ def loop_margin(table):
 
 def main():
     header, netlist, folder = ngspice.environment()
+    # one power-up for each mode, of the unbroken loop; the breaks of that mode are found from it
+    # by Newton iteration (a mode change is not: pre and fast flip latches in the level shifters)
+    starts = {}
     for name in LOOPS:
         bench, top = deck(name)
         try:
-            opstart.simulate(header, netlist, folder, f"loop_{name}", bench, top=top)
+            mode = tuple(LOOPS[name][3].items())
+            if mode not in starts:
+                starts[mode] = opstart.power_up(header, netlist, folder, f"loop_{name}", bench)
+            opstart.simulate(header, netlist, folder, f"loop_{name}", bench, top=top, start=starts[mode])
             table = ngspice.read_table(folder / f"loop_{name}.txt", 4)
             margin, crossover = loop_margin(table[:, [0, 2, 3]])
         except (ngspice.SimulationError, measure.MeasureError) as error:

@@ -72,9 +72,12 @@ def main():
     header, netlist, folder = ngspice.environment()
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
 
-    default = measure(header, netlist, folder, [DEFAULT_CODE], "trim_default", TRIM_TEMP, TRIM_VDD)[DEFAULT_CODE]
+    # one power-up at the trim conditions; the check at the row's temperature and supply is found
+    # from it by Newton iteration
+    start = opstart.power_up(header, netlist, folder, "trim", deck([DEFAULT_CODE], TRIM_TEMP), {"vdd": TRIM_VDD})
+    default = measure(header, netlist, folder, [DEFAULT_CODE], "trim_default", TRIM_TEMP, TRIM_VDD, start)[DEFAULT_CODE]
     code = predicted_code(default)
-    final = measure(header, netlist, folder, [code], "trim_check", temp, vdd)[code]
+    final = measure(header, netlist, folder, [code], "trim_check", temp, vdd, start)[code]
     print(f"pretrim_gohm = {default / 1e9:.5f}")
     print(f"tz_code = {code}")
     print(f"tz_gohm = {final / 1e9:.5f}")
