@@ -20,11 +20,16 @@ $(VENV)/.done: requirements.txt
 
 netlists: $(NETLISTS)
 
-# xschem wants its own folder under HOME, and several at once need the in-memory undo
+# xschem wants its own folder under HOME, and several at once need the in-memory undo;
+# the cells' own symbols are found through the library path
 build/schematic/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)' \
+	  -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# the drawn core's netlist takes in its leaf cells and their symbols
+build/schematic/tcore.spice: cells/divider.sch cells/ota_gm.sch cells/trim_sw.sch $(wildcard cells/*.sym)
 
 rtl: build/rtl/vitrim_wake.vvp
 

@@ -103,15 +103,3 @@ C {lab_pin.sym} 1480 200 0 0 {name=l56 lab=en_h}
 C {lab_pin.sym} 1520 230 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l58 lab=vss}
 T {local inverter, NMOS half} 1550 130 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -400 0 0 {name=Cw1 m=1 value=20f}
-C {lab_pin.sym} 1500 -430 0 1 {name=l59 lab=out}
-C {lab_pin.sym} 1500 -370 0 1 {name=l60 lab=vss}
-C {capa.sym} 1700 -400 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 1700 -430 0 1 {name=l61 lab=inn}
-C {lab_pin.sym} 1700 -370 0 1 {name=l62 lab=vss}
-C {capa.sym} 1900 -400 0 0 {name=Cw3 m=1 value=0.4p}
-C {lab_pin.sym} 1900 -430 0 1 {name=l63 lab=tail}
-C {lab_pin.sym} 1900 -370 0 1 {name=l64 lab=vss}
-T {wire estimate: out to the divider, ~150 um} 1480 -480 0 0 0.2 0.2 {}
-T {wire estimate: inn inside the cell (divider side counted there)} 1680 -500 0 0 0.2 0.2 {}
-T {estimate: pair n-well (~4000 um2) to substrate on tail, not in the MOS model} 1880 -520 0 0 0.2 0.2 {}

@@ -115,19 +115,3 @@ C {lab_pin.sym} 1880 400 0 0 {name=l62 lab=tb3}
 C {lab_pin.sym} 1920 430 0 0 {name=l63 lab=t4}
 C {lab_pin.sym} 1920 400 0 0 {name=l64 lab=vdd}
 T {as MP0} 1960 390 0 0 0.2 0.2 {}
-T {wire estimates: t0..t4 run from the switches to the divider's taps (~100 um, 10 fF each)} 0 560 0 0 0.2 0.2 {}
-C {capa.sym} 0 700 0 0 {name=Cw0 m=1 value=10f}
-C {lab_pin.sym} 0 670 0 0 {name=l65 lab=t0}
-C {lab_pin.sym} 0 730 0 0 {name=l66 lab=vss}
-C {capa.sym} 200 700 0 0 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 200 670 0 0 {name=l67 lab=t1}
-C {lab_pin.sym} 200 730 0 0 {name=l68 lab=vss}
-C {capa.sym} 400 700 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 400 670 0 0 {name=l69 lab=t2}
-C {lab_pin.sym} 400 730 0 0 {name=l70 lab=vss}
-C {capa.sym} 600 700 0 0 {name=Cw3 m=1 value=10f}
-C {lab_pin.sym} 600 670 0 0 {name=l71 lab=t3}
-C {lab_pin.sym} 600 730 0 0 {name=l72 lab=vss}
-C {capa.sym} 800 700 0 0 {name=Cw4 m=1 value=10f}
-C {lab_pin.sym} 800 670 0 0 {name=l73 lab=t4}
-C {lab_pin.sym} 800 730 0 0 {name=l74 lab=vss}

@@ -30,16 +30,15 @@ xa1  vdd vss vref iin vo ib_a1 en_h iin ota_in
 xpre iin vo vref pre_h vdd vss precharge
 xbuf vdd vss vo vout ib_buf en_h vout buffer
 
-* DC loop: attenuator (in divider), integrator A2 with R2 and C2, cutoff DAC
+* DC loop: attenuator (in tcore), integrator A2 with R2 and C2, cutoff DAC
 xa2  vdd vss va y vx ib_a2 en_h ota_fc
 xint y vx vref ictl en_h vdd vss pre_hb integ
 xdac fc0_h fc1_h fc2_h fc3_h fc4_h fc5_h fc6_h fc7_h fast_h ib_dac ictl vdd vss dac
 
-* transconductor: divider, A3 and A4, Ra trim switches
-xdiv  iin v4 n4 v3 n3 vx t1 t2 t3 t4 vout va vref vss divider
-xa3   vdd vss vref n3 v3 ib_a3 en_h ota_gm
-xa4   vdd vss vref n4 v4 ib_a4 en_h ota_gm
-xtrim n3 t1 t2 t3 t4 tz0_h tz1_h tz2_h tz3_h vdd vss trim_sw
+* transconductor core, drawn: divider, A3 and A4, Ra trim switches
+* A3's and A4's inverting inputs (n3_inn, n4_inn) are joined to n3 and n4 here, where the
+* stability bench breaks those loops
+xtcore vdd vss vref iin vx vout va n3 n3 n4 n4 ib_a3 ib_a4 en_h tz0_h tz1_h tz2_h tz3_h tcore
 
 * wire estimates between blocks (to ground only; coupling into iin adds to Cf)
 cw_iin  iin  vss 40f

@@ -14,12 +14,14 @@ import numpy as np
 from vitrim import measure, ngspice, opstart
 
 # name: (instance, port position, net, bench parameters, Randles source present)
+# A3 and A4 sit inside the drawn core, whose extracted netlist is flat: their loops break at
+# the core's own inverting-input pins, n3_inn (9) and n4_inn (11)
 LOOPS = {
     "tia": ("xa1", 4, "iin", {"mode_pre": 0, "mode_fast": 0}, True),
     "fast": ("xa1", 4, "iin", {"mode_pre": 0, "mode_fast": 1}, True),
     "int": ("xa2", 4, "y", {"mode_pre": 0, "mode_fast": 0}, True),
-    "gm1": ("xa3", 4, "n3", {"mode_pre": 0, "mode_fast": 0}, True),
-    "gm2": ("xa4", 4, "n4", {"mode_pre": 0, "mode_fast": 0}, True),
+    "gm1": ("xtcore", 9, "n3", {"mode_pre": 0, "mode_fast": 0}, True),
+    "gm2": ("xtcore", 11, "n4", {"mode_pre": 0, "mode_fast": 0}, True),
     "buf": ("xbuf", 7, "vout", {"mode_pre": 0, "mode_fast": 0}, True),
     "tia_pre": ("xa1", 4, "iin", {"mode_pre": 1, "mode_fast": 0}, True),
     "tia_open": ("xa1", 4, "iin", {"mode_pre": 0, "mode_fast": 0}, False),
