@@ -1,15 +1,18 @@
 # vitrim build, tests and sign-off
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# the Python that has KLayout's module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl venv typical test check signoff clean
+.PHONY: all netlists rtl layout venv typical test check signoff clean
 
-all: netlists rtl venv
+all: netlists rtl layout venv
 
 venv: $(VENV)/.done
 
@@ -30,6 +33,16 @@ build/schematic/%.spice: cells/%.sch
 
 # the drawn core's netlist takes in its leaf cells and their symbols
 build/schematic/tcore.spice: cells/divider.sch cells/ota_gm.sch cells/trim_sw.sch $(wildcard cells/*.sym)
+
+# the drawn core: Magic draws it, then EXTBlock goes over the rppd resistors, which Magic leaves out
+layout: build/layout/tcore.gds
+
+build/layout/tcore.gds: layout/tcore.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $(@D)/tcore_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tcore.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $(@D)/tcore_magic.gds || { echo "Magic wrote no GDS; see $(@D)/magic.log"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/tcore_magic.gds $@ tcore
 
 rtl: build/rtl/vitrim_wake.vvp
 
