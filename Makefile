@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl layout venv typical test check signoff clean
+.PHONY: all netlists rtl layout layout-plot venv typical test check signoff clean
 
 all: netlists rtl layout venv
 
@@ -43,6 +43,12 @@ build/layout/tcore.gds: layout/tcore.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tcore.tcl < /dev/null > $(@D)/magic.log 2>&1
 	@test -s $(@D)/tcore_magic.gds || { echo "Magic wrote no GDS; see $(@D)/magic.log"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/tcore_magic.gds $@ tcore
+
+# the layout picture in docs/ (committed), from the GDS
+layout-plot: docs/tcore_layout.png
+
+docs/tcore_layout.png: build/layout/tcore.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
 
 rtl: build/rtl/vitrim_wake.vvp
 

@@ -34,11 +34,6 @@ proc place {def name x y {orient 0}} {
     select clear
 }
 
-proc label_on {layer text x y} {
-    box $x $y $x $y
-    label $text FreeSans 0.3 0 0 0 c $layer
-}
-
 proc hline {layer x1 x2 y {w 0.3}} {rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2}] [expr {max($x1, $x2)}] [expr {$y + $w / 2}]}
 proc vline {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]}
 
@@ -212,9 +207,6 @@ stack 2.26 -51.5 1 3
 # Gates go up to the row's tz and tb tracks, sources and drains down to its t tracks; the t
 # tracks reach the tap trunks on the left (t0 rightmost).
 load trim
-proc mos {type name x y args} {
-    place [magic::gencell_makecell sg13g2::$type {*}$args viasrc 0 viadrn 0 viagate 0] $name $x $y
-}
 # a terminal strip of a small device, carried out sideways to a pad that takes a via
 proc jog {x y dir} {
     rect m1 [expr {$x - 0.1 * $dir}] [expr {$y - 0.1}] [expr {$x + 0.7 * $dir}] [expr {$y + 0.1}]
@@ -490,7 +482,7 @@ foreach y0 {70.0 -60.0} {
     hline m2 [expr {$ota_x + 118}] $x [expr {$y0 - 17.79}] 0.4
     stack $x [expr {$y0 - 17.79}] 2 4
 }
-vline m4 $x [expr {-60.0 - 17.79}] $y 0.4
+vline m4 $x [expr {min($y, -60.0 - 17.79)}] [expr {max($y, 70.0 - 17.79)}] 0.4
 vline m4 [expr {$ota_x + 115.5}] [expr {-60.0 - 36.4}] [expr {70.0 + 49.1}] 0.4
 
 # supplies: vss and vdd buses along the bottom, fed from every ring

@@ -45,3 +45,14 @@ def test_tian_probe_on_a_known_loop(tmp_path):
 
 def test_every_loop_has_a_figure():
     assert set(stb.LOOPS) == set(stb.FIGURES)
+
+
+def test_gm_loops_break_at_the_core_inverting_inputs():
+    # the divider's n3 and n4 stay on their nets; only A3's and A4's inputs move to the probe
+    for name, net in (("gm1", "n3"), ("gm2", "n4")):
+        instance, position = stb.LOOPS[name][:2]
+        text = ngspice.top_level({(instance, position): f"{net}_prb"})
+        words = next(line for line in text.split("\n") if line.startswith(instance)).split()
+        assert words[position] == f"{net}_prb"
+        assert words[position - 1] == net
+        assert words.count(net) == 1

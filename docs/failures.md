@@ -177,3 +177,33 @@ first clock edge, and the controller's flops take their asynchronous reset only 
 simulation, so they were never reset and pre and fast went unknown at the first edge after
 en_req (the dac bridge drove them to half vddd at ff_hot). The clock now runs during reset, as on
 the chip, from 3 µs, and rst_n is released at 40 µs.
+
+## Drawn core (tcore)
+
+**No EXTBlock over the resistors.** Magic writes rppd without EXTBlock (111/0), so the kit's
+deck sees no resistor there. layout/extblock.py adds it after Magic, as the pSD that Magic draws
+around the resistors. A first version grew the resistor poly by 0.18 µm and closed the gaps, which
+left a 0.3 µm sliver between the T and U stacks, whose gaps differ (EXTB.a); Magic's pSD is
+already merged and legal.
+
+**rppd heads below the Metal2 area.** With its vias, the generator puts a 0.36 × 0.37 µm Metal2
+pad on every head (M2.d, 308 of them). The units are now drawn without vias, and the wiring takes
+each head in Metal1.
+
+**Every MOS terminal on Metal2.** The MOS generator's default covers each source, drain and gate
+contact with Via1 and Metal2, which shorted them to the buses that cross the devices. The devices
+are drawn with viasrc, viadrn and viagate at 0.
+
+**Gate contacts too small for a via.** Without its via the generator draws a gate contact's
+Metal1 0.16 µm tall: a Via1 on it breaks V1.c, and on the 0.5/0.5 switches the contact alone is
+below the Metal1 area (M1.d). Each gate now gets a 0.5 × 0.3 µm pad beyond the contact row, also
+the unused ones of the small switches.
+
+**Minimum switches too narrow for three stubs.** Source, gate and drain of a 0.5 µm device lie
+0.39 to 0.44 µm apart, so parallel Metal2 stubs with 0.4 µm via pads broke M2.b. The stubs are
+now 0.2 µm wide with bare cuts, the gate leaves one way and source and drain the other, and the
+trim inverters carry their terminals sideways on Metal1 first.
+
+**Ra taps shorted to each other.** With the switch rows at the height of the taps, the t2 line
+crossed the t3 and t4 trunks where they had their vias, and LVS found t2, t3 and t4 as one net.
+The switch rows now sit above every tap line.
