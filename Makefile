@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl venv typical test check signoff clean
+.PHONY: all netlists rtl venv typical test check signoff clean crossings
 
 all: netlists rtl venv
 
@@ -47,5 +47,9 @@ signoff: all
 
 check: test signoff
 
-clean:
-	rm -rf build
+# Outside CI. Each bench at the crossings of process, passives, supply and temperature
+# (crossings/vitrim.toml), one run at a time; docs/crossings.md keeps the table.
+crossings: all
+	crossings/run.sh
+	@$(PYTHON) -m vitrim.crossings build/crossings > build/crossings/table.md; status=$$?; \
+	  cat build/crossings/table.md; exit $$status
