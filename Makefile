@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl venv typical test check signoff clean crossings
+.PHONY: all netlists rtl venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11
 
 all: netlists rtl venv
 
@@ -53,3 +53,34 @@ crossings: all
 	crossings/run.sh
 	@$(PYTHON) -m vitrim.crossings build/crossings > build/crossings/table.md; status=$$?; \
 	  cat build/crossings/table.md; exit $$status
+
+# Outside CI. The design review's long runs (records/vitrim.toml); docs/records.md keeps them.
+# DR1: A1's own offset over mismatch, then the wake with it forced to the budget's 3 sigma
+# (0.45 mV) and to the 3 sigma measured over 300 samples (0.49 mV), both signs
+dr1: all
+	records/run.sh dr1 a1_offset tt --samples 300
+	records/run.sh dr1 a1_offset ss_cold --samples 300
+	records/run.sh dr1 settle_offset tt --samples 0 --at dvt1=0,0.45m,-0.45m,0.49m,-0.49m
+	records/run.sh dr1 settle_offset ss_cold --samples 0 --at dvt1=0,0.45m,-0.45m,0.49m,-0.49m
+
+# DR2: the whole circuit at ss_cold with 0.9 nA of DC under the 0.8 nApp tone
+dr2: all
+	records/run.sh dr2 function ss_cold --samples 0 --at idc=0.9n
+
+# DR3: vout's DC shift under the tone with the 10 Hz loop settled
+dr3: all
+	records/run.sh dr3 shift tt --samples 0
+	records/run.sh dr3 shift ss_cold --samples 0
+	records/run.sh dr3 shift ff_hot --samples 0
+
+# DR11: recovery from 2 nA of DC back to 0, without and with fast for 1 ms at the step
+dr11: all
+	records/run.sh dr11 recovery tt --samples 0
+	records/run.sh dr11 recovery_fast tt --samples 0
+	records/run.sh dr11 recovery ss_cold --samples 0
+	records/run.sh dr11 recovery_fast ss_cold --samples 0
+
+records: dr1 dr2 dr3 dr11
+
+clean:
+	rm -rf build

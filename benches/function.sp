@@ -4,7 +4,7 @@ vitrim function: wake, then 0.8 nApp at 200 Hz on 0.5 nA DC through the Randles 
 * the input has no step), and is measured over one period from 9 ms. dc_shift_mv is the change of
 * vout's mean from the 0.5 ms before the tone to the window; the 10 Hz loop has not settled in
 * either, so it bounds the DC shift only loosely.
-.param tzcode=8 fccode=17 twake=50u
+.param tzcode=8 fccode=17 twake=50u idc=0.5n
 .include benches/include/supplies_ramp.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp
@@ -12,8 +12,8 @@ vitrim function: wake, then 0.8 nApp at 200 Hz on 0.5 nA DC through the Randles 
 .model wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vitrim_wake.vvp"]
 .include benches/include/dut.sp
 
-* signal: 0.5 nA DC leakage and 0.4 nA peak at 200 Hz, a Norton source across the cell
-isig vref iin dc 0 sin(0.5n 0.4n 200 4m)
+* signal: idc of DC leakage and 0.4 nA peak at 200 Hz, a Norton source across the cell
+isig vref iin dc 0 sin({idc} 0.4n 200 4m)
 
 .tran 1u 14m 0 4u uic
 .control
