@@ -5,7 +5,7 @@
 set -u
 cd "$(dirname "$0")/.."
 corners=${CORNERS:-"ss_bcs ff_wcs ff_hot_3v0 ss_cold_3v6 ss_cold"}
-benches=${BENCHES:-"startup a1_gain stb cutoff trim settle supply function"}
+benches=${BENCHES:-"startup a1_gain stb ac dc cutoff trim settle supply function"}
 # the trimmed row already sweeps 0-70 C and 3.0-3.6 V at each process corner in CI, so trim
 # runs only where process and passives are crossed
 trim_corners=${TRIM_CORNERS:-"ss_bcs ff_wcs"}

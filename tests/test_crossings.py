@@ -30,7 +30,8 @@ def test_each_corner_keeps_its_own_figure_in_either_order(tmp_path):
         assert [run[0] for run in runs] == order
     text = crossings.report(tmp_path, ["ff_wcs", "ss_bcs"], TYPICAL)
     assert "| TIA loop phase margin, Randles source | at least 45 | deg | 41.0 missed | 62.1 met |" in text
-    assert "| ff_wcs | stb | 1 | 12 | 12 |" in text
+    assert "| stb | 12 / 12 (exit 1) | 12 / 12 |" in text
+    assert "| all | 12 / 12 | 12 / 12 |" in text
 
 
 def test_the_worst_sweep_point_and_typical_rows_are_named(tmp_path):

@@ -111,8 +111,20 @@ def report(folder, corners, typical):
              "|---|---|---|" + "---|" * len(corners)]
     for (row, limit), values in rows.items():
         lines.append(f"| {row} | {limit} | {units.get((row, limit), '')} | " + " | ".join(values.get(corner, "not run") for corner in corners) + " |")
-    lines += ["", "| corner | bench | exit | wall (s) | cpu (s) |", "|---|---|---|---|---|"]
-    lines += [f"| {corner} | {bench} | {code} | {wall:.0f} | {cpu:.0f} |" for corner, bench, code, wall, cpu in runs]
+    lines += ["", "| run time, wall / cpu (s) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    times = {(corner, bench): (code, wall, cpu) for corner, bench, code, wall, cpu in runs}
+    for bench in dict.fromkeys(bench for _, bench, _, _, _ in runs):
+        cells = []
+        for corner in corners:
+            if (corner, bench) not in times:
+                cells.append("not run")
+                continue
+            code, wall, cpu = times[(corner, bench)]
+            cells.append(f"{wall:.0f} / {cpu:.0f}" + ("" if code == "0" else f" (exit {code})"))
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    totals = [(sum(times[key][1] for key in times if key[0] == corner), sum(times[key][2] for key in times if key[0] == corner))
+              for corner in corners]
+    lines.append("| all | " + " | ".join(f"{wall:.0f} / {cpu:.0f}" for wall, cpu in totals) + " |")
     return "\n".join(lines) + "\n"
 
 
