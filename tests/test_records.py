@@ -26,6 +26,6 @@ def test_a_missing_or_garbled_figure_fails():
 
 
 def test_usage_is_checked_before_anything_runs():
-    for argv in ([], ["recovery"], ["recovery", "2"], ["shift", "now"]):
+    for argv in ([], ["recovery"], ["recovery", "2"], ["shift", "now"], ["recovery", "1", "2 ms"], ["recovery", "1", "1m", "x"]):
         with pytest.raises(ngspice.SimulationError, match="usage"):
             records.main(argv)

@@ -1,20 +1,23 @@
 """Long runs of the review cases that start from the macro's operating point (vitrim.opstart).
 
     python3 -m vitrim.records shift          vout's DC shift under a tone, the 10 Hz loop settled
-    python3 -m vitrim.records recovery 0|1   recovery from 2 nA of DC back to 0; 1 raises fast
-                                             for 1 ms at the step
+    python3 -m vitrim.records recovery 0|1 [TFAST]
+                                             recovery from 2 nA of DC back to 0; 1 raises fast
+                                             at the step for TFAST (1m unless given)
 
 Each prints the figures of its deck (benches/records) as "name = number".
 """
 
 import math
+import re
 import sys
 
 from vitrim import ngspice, opstart, post
 
 DECKS = ngspice.ROOT / "benches"
 SHIFT = ("rest_mv", "shift_mv", "shift_mid_mv", "tz_gohm", "thd_pct", "vx_hi_v", "vx_lo_v")
-RECOVERY = ("t_recover_ms", "err_before_mv", "err_end_mv", "out_peak_v", "vx_before_v", "vx_peak_v")
+RECOVERY = ("t_recover_ms", "err_before_mv", "err_end_mv", "out_peak_v", "out_1ms_mv", "out_10ms_mv", "out_50ms_mv",
+            "vx_before_v", "vx_peak_v")
 RECOVERY_DC = "2n"
 
 
@@ -36,24 +39,26 @@ def shift(header, netlist, folder):
     return figures(opstart.simulate(header, netlist, folder, "shift", deck), SHIFT)
 
 
-def recovery(header, netlist, folder, fast):
+def recovery(header, netlist, folder, fast, window="1m"):
     """Figures of the recovery run; the 2 nA operating point comes from the dc bench's deck."""
     held = opstart.simulate(header, netlist, folder, "recovery_op", (DECKS / "dc.sp").read_text(), {"idc": RECOVERY_DC})
     start = figures(held, ("vout_mv", "vx_v"))
     deck = (DECKS / "records" / "recovery.sp").read_text()
-    output = opstart.simulate(header, netlist, folder, "recovery", deck, {"idc": RECOVERY_DC, "fastpulse": fast},
+    output = opstart.simulate(header, netlist, folder, "recovery", deck, {"idc": RECOVERY_DC, "fastpulse": fast, "tfast": window},
                               start=folder / "recovery_op.ns")
     return {"op_vout_mv": start["vout_mv"], "op_vx_v": start["vx_v"], **figures(output, RECOVERY)}
 
 
 def main(argv):
-    if argv != ["shift"] and not (len(argv) == 2 and argv[0] == "recovery" and argv[1] in ("0", "1")):
-        raise ngspice.SimulationError("usage: python3 -m vitrim.records shift | recovery 0|1")
+    recovery_args = len(argv) in (2, 3) and argv[0] == "recovery" and argv[1] in ("0", "1") \
+        and (len(argv) == 2 or re.fullmatch(r"\d+(\.\d+)?[mu]", argv[2]) is not None)
+    if argv != ["shift"] and not recovery_args:
+        raise ngspice.SimulationError("usage: python3 -m vitrim.records shift | recovery 0|1 [TFAST]")
     header, netlist, folder = ngspice.environment()
     if argv[0] == "shift":
         found = shift(header, netlist, folder)
     else:
-        found = recovery(header, netlist, folder, int(argv[1]))
+        found = recovery(header, netlist, folder, int(argv[1]), *argv[2:])
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

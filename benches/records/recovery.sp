@@ -1,8 +1,9 @@
 vitrim recovery: DC input stepped from idc back to 0 at the 10 Hz code
 * Run by vitrim.records from the operating point with idc present (the dc bench at idc). The
-* leakage falls to 0 in 10 us at tstep; with fastpulse = 1 the chip raises fast for 1 ms at the
+* leakage falls to 0 in 10 us at tstep; with fastpulse = 1 the chip raises fast for tfast at the
 * same moment. t_recover_ms runs from the step until vout stays within 10 mV of vref.
-.param tzcode=8 fccode=17 mode_en=1 mode_pre=0 fastpulse=0 idc=2n tstep=5m
+.param tzcode=8 fccode=17 mode_en=1 mode_pre=0 fastpulse=0 tfast=1m idc=2n tstep=5m
+.csparam tstep={tstep}
 .include benches/include/supplies.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp
@@ -20,6 +21,13 @@ meas tran err_before find err at=4.9m
 meas tran err_end find err at=400m
 meas tran out_max max out from=5m to=400m
 meas tran vx_before find vxd at=4.9m
+* vout 1 ms (the end of a 1 ms fast window), 10 ms and 50 ms after the step
+let t1 = tstep + 1m
+let t10 = tstep + 10m
+let t50 = tstep + 50m
+meas tran err_1 find out at=$&t1
+meas tran err_10 find out at=$&t10
+meas tran err_50 find out at=$&t50
 meas tran vx_max max vxd from=5m to=400m
 * recovered means inside 10 mV from the last crossing on; outside at the end is no recovery,
 * printed as 1000 ms, past the run's end
@@ -34,6 +42,9 @@ let err_end_mv = err_end*1000
 let out_peak_v = out_max
 let vx_before_v = vx_before
 let vx_peak_v = vx_max
-print t_recover_ms err_before_mv err_end_mv out_peak_v vx_before_v vx_peak_v
+let out_1ms_mv = err_1*1000
+let out_10ms_mv = err_10*1000
+let out_50ms_mv = err_50*1000
+print t_recover_ms err_before_mv err_end_mv out_peak_v out_1ms_mv out_10ms_mv out_50ms_mv vx_before_v vx_peak_v
 .endc
 .end

@@ -177,3 +177,17 @@ first clock edge, and the controller's flops take their asynchronous reset only 
 simulation, so they were never reset and pre and fast went unknown at the first edge after
 en_req (the dac bridge drove them to half vddd at ff_hot). The clock now runs during reset, as on
 the chip, from 3 µs, and rst_n is released at 40 µs.
+
+## Crossings and long review runs
+
+**A1's offset is 8 % above its budget.** The follower bench (ota_in_offset, 300 samples) reads
+σ(Vos1) = 0.162 mV at tt and 0.159 mV at ss_cold against the 0.15 mV budget, where the sizing
+estimate had given 0.148 mV. Not fixed yet: a longer NMOS mirror or more input-pair area would
+bring it back. The wake still settles by 1.02 ms at ss_cold with the offset forced to the measured
+3σ of 0.49 mV (settle_offset, docs/records.md).
+
+**A 1 ms fast window does not recover ss_cold from 2 nA of leakage.** After the leakage steps back
+to 0, vout sits at its rail while R2 slews C2, and at ss_cold it is still there when a 1 ms fast
+window closes, so the 10 Hz loop takes 69 ms to finish (tt recovers in 12 ms). A 2 ms window
+recovers ss_cold in 2.2 ms. Not fixed in the controller yet: the fast window on recovery should be
+2 ms, or the datasheet should state the 69 ms.
