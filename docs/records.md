@@ -11,7 +11,7 @@ seconds on this machine, with ngspice on one thread a run.
 
 | target | runs | wall (s) | CPU (s) |
 |---|---|---|---|
-| `make dr1` | a1_offset at tt and ss_cold over 300 samples, settle_offset at five offsets at tt and ss_cold | 419 | 718 |
+| `make dr1` | a1_offset at tt and ss_cold over 300 samples, settle_offset at five offsets at tt and ss_cold, dc over 20 and settle over 10 samples at ss_cold | 1818 | 3392 |
 | `make dr2` | function at ss_cold with 0.9 nA of DC | 213 | 213 |
 | `make dr3` | shift at tt, ss_cold and ff_hot | 357 | 359 |
 | `make dr11` | recovery and recovery_fast at tt and ss_cold, recovery_fast_2ms at ss_cold | 581 | 585 |
@@ -48,7 +48,15 @@ Command: `make dr1` (`signoff sim records/vitrim.toml settle_offset --corner C -
 | ss_cold | −0.49 | −0.572 | 1.019 | 0.94 | met |
 
 The worst case settles at 1.02 ms (ss_cold, −0.49 mV), so the wake holds with A1's offset at its
-measured 3σ. The mismatch rows of dc and settle at ss_cold are not part of this target.
+measured 3σ.
+
+The same target runs the sign-off mismatch rows of dc and settle at ss_cold, where CI runs them
+at tt alone (`--samples 20` and `--samples 10`, every block's mismatch drawn).
+
+| bench, ss_cold | samples | row's figure, worst | spread | result | wall / CPU (s) |
+|---|---|---|---|---|---|
+| dc | 20 | 0.141 mV move for ±0.9 nA (limit 20) | vout − vref at 0 nA −1.27 to +2.12 mV (σ 0.79 mV); vx − vref ±0.029 V (σ 0.015 V) | met | 982 / 1889 |
+| settle | 10 | 1.060 ms (limit 2) | \|vout − vref\| at 3 ms 0.18 to 1.93 mV | met | 417 / 786 |
 
 ## DR2: full leakage under the tone at ss_cold
 
