@@ -207,3 +207,17 @@ trim inverters carry their terminals sideways on Metal1 first.
 **Ra taps shorted to each other.** With the switch rows at the height of the taps, the t2 line
 crossed the t3 and t4 trunks where they had their vias, and LVS found t2, t3 and t4 as one net.
 The switch rows now sit above every tap line.
+
+## Crossings and long review runs
+
+**A1's offset is 8 % above its budget.** The follower bench (ota_in_offset, 300 samples) reads
+σ(Vos1) = 0.162 mV at tt and 0.159 mV at ss_cold against the 0.15 mV budget, where the sizing
+estimate had given 0.148 mV. Not fixed yet: a longer NMOS mirror or more input-pair area would
+bring it back. The wake still settles by 1.02 ms at ss_cold with the offset forced to the measured
+3σ of 0.49 mV (settle_offset, docs/records.md).
+
+**A 1 ms fast window does not recover ss_cold from 2 nA of leakage.** After the leakage steps back
+to 0, vout sits at its rail while R2 slews C2, and at ss_cold it is still there when a 1 ms fast
+window closes, so the 10 Hz loop takes 69 ms to finish (tt recovers in 12 ms). A 2 ms window
+recovers ss_cold in 2.2 ms. Not fixed in the controller yet: the fast window on recovery should be
+2 ms, or the datasheet should state the 69 ms.
