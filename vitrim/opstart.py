@@ -18,7 +18,7 @@ from vitrim import ngspice
 # Newton takes that from there (12 ms gave the same operating points at twice the cost)
 SETTLE_END = 3e-3
 # largest time steps of the power-up run: the first, then the retries after "timestep too small"
-SETTLE_STEPS = ("5u", "2u", "1u")
+SETTLE_STEPS = ("10u", "2u", "1u")
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
