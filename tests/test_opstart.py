@@ -76,3 +76,16 @@ def test_an_op_that_needed_stepping_fails():
     for line in ("Note: Starting dynamic gmin stepping", "Note: Starting source stepping", "Note: Transient op started"):
         with pytest.raises(ngspice.SimulationError):
             opstart.converged("z = 1\n" + line + "\n")
+
+
+def test_nodesets_until_take_the_last_point_at_or_before_that_time():
+    assert ".nodeset v(a)=1.5" in opstart.nodesets(RAW, 1.5e-3).split("\n")
+    assert ".nodeset v(xdut.y)=1.6" in opstart.nodesets(RAW, 1.0e-3).split("\n")
+    assert ".nodeset v(a)=1.55" in opstart.nodesets(RAW, 2.0e-3).split("\n")
+    with pytest.raises(ngspice.SimulationError):
+        opstart.nodesets(RAW, 0.5e-3)
+
+
+def test_nodesets_need_a_transient():
+    with pytest.raises(ngspice.SimulationError):
+        opstart.nodesets(RAW.replace("\t0\ttime\ttime", "\t0\tfrequency\tfrequency"))

@@ -17,6 +17,8 @@ from vitrim import ngspice
 # fast mode ends at 1 ms; by 3 ms every node but the 10 Hz loop's own state is settled, and
 # Newton takes that from there (12 ms gave the same operating points at twice the cost)
 SETTLE_END = 3e-3
+# after a change of the fc code, the time for the pseudo-resistor's bias to follow
+NEXT_SPAN = 1e-3
 # largest time steps of the power-up run: the first, then the retries after "timestep too small"
 SETTLE_STEPS = ("10u", "2u", "1u")
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
@@ -42,8 +44,9 @@ def settle_circuit(circuit):
     return circuit
 
 
-def nodesets(raw_text):
-    """.nodeset lines for every node voltage at the last point of an ASCII raw file."""
+def nodesets(raw_text, until=None):
+    """.nodeset lines for every node voltage of an ASCII raw file of a transient, at its last
+    point or, with until, at its last point no later than that time."""
     try:
         head, values = raw_text.split("Values:\n", 1)
         count = int(re.search(r"(?m)^No\. Variables:\s*(\d+)", head).group(1))
@@ -54,9 +57,15 @@ def nodesets(raw_text):
         raise ngspice.SimulationError(f"the settling run wrote an unreadable raw file ({error})") from None
     if len(numbers) < count + 1 or len(numbers) % (count + 1):
         raise ngspice.SimulationError("the settling run's raw file is cut short")
-    last = numbers[-count:]
+    if names[0][1] != "time":
+        raise ngspice.SimulationError("the settling run's raw file is not a transient")
+    points = [numbers[start + 1:start + 1 + count] for start in range(0, len(numbers), count + 1)]
+    if until is not None:
+        points = [point for point in points if point[0] <= until]
+        if not points:
+            raise ngspice.SimulationError(f"the settling run wrote no point before {until:g} s")
     lines = []
-    for (name, kind), value in zip(names, last):
+    for (name, kind), value in zip(names, points[-1]):
         if kind != "voltage" or "#" in name:
             continue
         node = name[2:-1] if name.lower().startswith("v(") else name
@@ -92,30 +101,46 @@ def prepare(folder, name, deck, params=None, top=None):
     return title, circuit, control, extra
 
 
-def power_up(header, netlist, folder, name, deck, params=None):
+def power_up(header, netlist, folder, name, deck, params=None, next_fccode=None):
     """Run the power-up transient of a bench and return the file of .nodeset lines it gives.
 
     One power-up serves every analysis of one bench run that starts from the same circuit: other
-    inputs, codes, modes or loop breaks are found from it by Newton iteration, which the run's
-    convergence check still holds to."""
+    inputs, modes or loop breaks are found from it by Newton iteration, which the run's
+    convergence check still holds to. A change of the fc code is not (the pseudo-resistor's
+    gigaohm nodes), so with next_fccode the run goes on at that code for NEXT_SPAN, driven as a
+    chip would drive the pins, and a second nodeset file is returned for it: (first, second)."""
     folder = Path(folder)
     title, circuit, _, extra = prepare(folder, name, deck, params)
+    circuit = settle_circuit(circuit)
+    end = SETTLE_END
+    if next_fccode is not None:
+        if "benches/include/codes.sp" not in circuit:
+            raise ngspice.SimulationError("the bench does not include benches/include/codes.sp")
+        circuit = (f".param next_fccode={next_fccode} code_change={SETTLE_END}\n"
+                   + circuit.replace("benches/include/codes.sp", "benches/include/codes_next.sp"))
+        end = SETTLE_END + NEXT_SPAN
     raw = folder / f"{name}_settle.raw"
     # the power-up run only finds a starting point, which Newton then checks; when the kit's
     # MOS models stop it with "timestep too small" (seen at the end of fast mode, where the
     # level shifters flip), it is run again with a smaller largest step, which passes there
     for step in SETTLE_STEPS:
-        settle = (f"{heads(header, netlist, title)}{settle_circuit(circuit)}\n{extra}\n.control\n"
-                  f"tran 1u {SETTLE_END} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
+        settle = (f"{heads(header, netlist, title)}{circuit}\n{extra}\n.control\n"
+                  f"tran 1u {end} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
         try:
             ngspice.run(settle, folder, f"{name}_settle")
             break
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step == SETTLE_STEPS[-1]:
                 raise
+    text = raw.read_text() if raw.is_file() else ""
     start = folder / f"{name}.ns"
-    start.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
-    return start
+    if next_fccode is None:
+        start.write_text(nodesets(text))
+        return start
+    start.write_text(nodesets(text, SETTLE_END))
+    following = folder / f"{name}_next.ns"
+    following.write_text(nodesets(text))
+    return start, following
 
 
 def simulate(header, netlist, folder, name, deck, params=None, top=None, start=None):

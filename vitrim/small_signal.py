@@ -38,13 +38,15 @@ def run(bench):
         for name, value in post.values(output).items():
             print(f"{name} = {value:.6g}")
     elif bench == "cutoff":
-        # each code has its own power-up: Newton does not find one code's point from another's
-        # (the pseudo-resistor's gigaohm nodes); code 1 is printed at the nominal run only
+        # Newton does not find one code's point from another's (the pseudo-resistor's gigaohm
+        # nodes), so one power-up serves codes 0 and 255 by changing the code part-way, and code 1
+        # gets its own; code 1 is printed at the nominal run only
+        starts = dict(zip((0, 255), opstart.power_up(header, netlist, folder, "cutoff", deck, {"fccode": 0}, next_fccode=255)))
         nominal = not os.environ.get("SIGNOFF_SEED")
         for name, code in CUTOFF_CODES.items():
-            if name == "fl_code1_hz" and not nominal:
+            if code not in starts and not nominal:
                 continue
-            output = opstart.simulate(header, netlist, folder, f"cutoff_{code}", deck, {"fccode": code})
+            output = opstart.simulate(header, netlist, folder, f"cutoff_{code}", deck, {"fccode": code}, start=starts.get(code))
             print(f"{name} = {figure(output, 'fl_hz'):.6g}")
     else:
         moved = {}

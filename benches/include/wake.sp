@@ -1,10 +1,12 @@
 * wake controller vitrim_wake (Icarus, through d_cosim; its .model wake_logic is in the deck)
 * driving en, pre and fast;
 * en_req rises at twake, the 32.768 kHz clock (from 3 us) and rst_n (released at 40 us) come
-* through 1 kOhm with 10 ns edges. The clock runs during reset, as on the chip: the flops take
+* through 1 kOhm, the clock with 100 ns edges (a low-power 32 kHz oscillator's; each edge costs
+* the transient about twenty time points, and 10 ns edges made up a third of the run) and the
+* others with 10 ns edges. The clock runs during reset, as on the chip: the flops take
 * their reset at a clock edge in simulation, and none came before the release otherwise, which
 * left pre and fast unknown for a cycle
-vclk  clks  0 pulse(0 {vddd} 3u 10n 10n 15.25u 30.5176u)
+vclk  clks  0 pulse(0 {vddd} 3u 100n 100n 15.16u 30.5176u)
 rclk  clks  clka 1k
 cclk  clka  0 20f
 vrst  rsts  0 pwl(0 0 40u 0 40.01u {vddd})
