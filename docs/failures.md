@@ -158,7 +158,30 @@ region. ngspice then fell back to a 10 µs transient, whose state is no DC point
 (fast mode for 1 ms), take its last point as .nodeset lines, and let Newton iteration find the
 true point; a run whose .op needed any stepping fails. At fc code 0 the pseudo-resistor's inner
 nodes recover slowly after fast mode, and a 6 ms settling run left Newton outside its basin, so
-the settling run is 12 ms long.
+the settling run is 12 ms long. (A later design converges from 3 ms at every corner: see the next
+entry.)
+
+**The command benches took most of the CI time.** Every input, code and loop of a run had its own
+12 ms power-up transient, so a clean-clone run took 253 CPU-minutes; dc and trim alone were 27
+minutes of wall time. The power-up is now 3 ms with a 10 µs largest step (the same operating
+points: dc's vout within the solver's 0.2 mV at tt, every cutoff and margin within 0.5 %), and one
+power-up serves a whole run: dc's three inputs, trim's two temperatures and supplies, and the
+loops of one mode in stb. Newton does not cross a change of mode (pre and fast flip level
+shifters) or of the fc code (the pseudo-resistor's gigaohm nodes; code 1 from code 0's point fell
+back to gmin stepping), so stb has one power-up for each mode, and cutoff changes the code from 0
+to 255 part-way through one power-up (benches/include/codes_next.sp) and takes a nodeset file at
+each code.
+
+**A brace expression inside a B source was misread.** In codes_next.sp the first version wrote
+each bit as `{floor(next_fccode/1)-2*floor(next_fccode/2)}` inside the B source's own expression,
+and bit 0 of code 255 came out as 255 (306 V on the pin). The bits are now parameters of their
+own, which the B sources name.
+
+**The wake clock's edges were a third of each wake transient.** Every 10 ns edge of the
+32.768 kHz clock cost about thirty time points, so the settle run took 9865 points for 3 ms. With
+100 ns edges it takes about 20 % less time, with the same settling time within 1 µs. ngspice's
+xtrtol=7 (trtol back at its default, which XSPICE devices lower to 1) saved another 30 % but
+stopped 5 of 30 settle runs and the ss_cold function run on "timestep too small", so it is not used.
 
 **The wake controller counted two clock edges for one.** The clock's analog-to-digital bridge had
 two thresholds, so each 10 ns edge passed through an unknown state, and Verilog counts 0→x and
