@@ -81,7 +81,7 @@ crossings: all
 # Outside CI. The design review's long runs (records/vitrim.toml); docs/records.md keeps them.
 # DR1: A1's own offset over mismatch, then the wake with it forced to the budget's 3 sigma
 # (0.45 mV) and to the 3 sigma measured over 300 samples (0.49 mV), both signs; dc and settle
-# over their rows' mismatch samples at ss_cold
+# over their rows' mismatch samples at ss_cold, settle over 10 samples at ff_hot
 dr1: all
 	records/run.sh dr1 a1_offset tt --samples 300
 	records/run.sh dr1 a1_offset ss_cold --samples 300
@@ -89,6 +89,7 @@ dr1: all
 	records/run.sh dr1 settle_offset ss_cold --samples 0 --at dvt1=0,0.45m,-0.45m,0.49m,-0.49m
 	records/run.sh dr1 dc ss_cold --samples 20
 	records/run.sh dr1 settle ss_cold --samples 10
+	records/run.sh dr1 settle ff_hot --samples 10
 
 # DR2: the whole circuit at ss_cold with 0.9 nA of DC under the 0.8 nApp tone
 dr2: all
