@@ -235,9 +235,12 @@ The switch rows now sit above every tap line.
 
 **A1's offset is 8 % above its budget.** The follower bench (ota_in_offset, 300 samples) reads
 σ(Vos1) = 0.162 mV at tt and 0.159 mV at ss_cold against the 0.15 mV budget, where the sizing
-estimate had given 0.148 mV. Not fixed yet: a longer NMOS mirror or more input-pair area would
-bring it back. The wake still settles by 1.02 ms at ss_cold with the offset forced to the measured
-3σ of 0.49 mV (settle_offset, docs/records.md).
+estimate had given 0.148 mV. One attempt to bring it back: input pair 840 µm and mirror 15/60
+read 0.142 mV at tt on the follower bench, but the macro's .op then failed to converge by Newton
+alone in the stb, ac and noise benches at tt and ss_cold, so the sizing was put back. A1 stays as
+drawn: the budget is the plan's, not a row of the specification, and every row that A1's offset
+reaches (dc, settle and their mismatch rows) is met. The wake still settles by 1.02 ms at ss_cold
+with the offset forced to the measured 3σ of 0.49 mV (settle_offset, docs/records.md).
 
 **A 1 ms fast window does not recover ss_cold from 2 nA of leakage.** After the leakage steps back
 to 0, vout sits at its rail while R2 slews C2, and at ss_cold it is still there when a 1 ms fast
