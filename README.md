@@ -123,5 +123,6 @@ items, `signoff/pending`, which CI prints.
 | vitrim/ | Python: stability probe, trim, post scripts, measurements |
 | signoff/ | sign-off configuration, the locked limits, the open items |
 | tests/ | unit tests, test cases and planted faults |
-| docs/ | failures met in design, the review findings with their runs |
-| doc/design_review.rst | the design review's cases, severities, fixes and covering tests |
+| layout/ | the drawn core: Magic Tcl script and its helpers |
+| crossings/, records/ | long runs outside CI: the crossings of the specification's ranges, the review's cases |
+| docs/ | design review with the runs that show each case, failures met in design, layout, crossings, records |
