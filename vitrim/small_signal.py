@@ -3,7 +3,8 @@
     python3 -m vitrim.small_signal ac | noise | cutoff | dc
 
 ac and noise print what their decks print. cutoff runs its deck at fc codes 0, 1 and 255;
-dc runs its deck at 0 and +/-0.9 nA and prints the larger output move as shift_mv.
+dc runs its deck at 0 and +/-0.9 nA and prints the larger output move as shift_mv, at the deck's
+fc code or at the one a run sets as the parameter fccode.
 """
 
 import os
@@ -49,10 +50,13 @@ def run(bench):
             output = opstart.simulate(header, netlist, folder, f"cutoff_{code}", deck, {"fccode": code}, start=starts.get(code))
             print(f"{name} = {figure(output, 'fl_hz'):.6g}")
     else:
+        # the deck's fc code (17, the 10 Hz default) unless the run sets one (--at fccode=0,17)
+        code = os.environ.get("SIGNOFF_FCCODE", os.environ.get("SIGNOFF_fccode"))
+        params = {"fccode": int(float(code))} if code else {}
         moved = {}
-        start = opstart.power_up(header, netlist, folder, "dc", deck)
+        start = opstart.power_up(header, netlist, folder, "dc", deck, params)
         for name, current in DC_INPUTS.items():
-            output = opstart.simulate(header, netlist, folder, f"dc_{name}", deck, {"idc": current}, start=start)
+            output = opstart.simulate(header, netlist, folder, f"dc_{name}", deck, {**params, "idc": current}, start=start)
             moved[name] = figure(output, "vout_mv")
             print(f"vx_{name}_v = {figure(output, 'vx_v'):.6g}")
         print(f"offset_mv = {moved['zero']:.6g}")
