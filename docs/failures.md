@@ -244,3 +244,38 @@ to 0, vout sits at its rail while R2 slews C2, and at ss_cold it is still there 
 window closes, so the 10 Hz loop takes 69 ms to finish (tt recovers in 12 ms). A 2 ms window
 recovers ss_cold in 2.2 ms. Not fixed in the controller yet: the fast window on recovery should be
 2 ms, or the datasheet should state the 69 ms.
+
+## Cutoff DAC and R2's wells (design review V1, V3)
+
+**The cutoff's high end had 3σ below 100 Hz at ss_cold (V1).** One 1u/4u PMOS (Mp1) copied 1/32
+of the bias into the NMOS diode and one 1u/4u NMOS (Mu) made code 0; in weak inversion their
+2.25 mV and 3.5 mV σ(VT) gave σ 5.3 % (code 255) and 13.3 % (code 0) on the DAC's current (DAC
+alone, 200 samples at ss_cold). Fix: every ratio from identical 2u/8u units, Mp1 and Mu each nine
+units (3 in parallel, 3 in series), Mn0 29 units to recentre: 1.4 % and 2.2 % for the DAC alone.
+The cutoff bench (schematic) then reads σ 5.0 % (code 255) and 5.2 % (code 0) over 20 samples at
+ss_cold, and 3.6 % and 3.2 % over 19 at ff_hot; R2's stage mismatch in integ (follower pair F/G,
+8 µm² each) is now the larger part. Code 255 at ss_cold: 129.3 Hz nominal, 118.9 Hz lowest sample,
+4.5σ above 100 Hz; code 0 at ff_hot: 0.804 Hz nominal, 0.869 Hz highest sample, 7.6σ below 1 Hz.
+
+**One ff_hot sample of the cutoff bench stops in its power-up run (not fixed).** With the new DAC,
+sample 4 at ff_hot stops with "timestep too small" at 25.7 µs (node vdd, during the supply ramp)
+at each of the power-up's three largest steps (10, 2 and 1 µs); the same sample ran with the old
+DAC. The DAC's larger gates (about 20 pF on nd, 5 pF on iref) are the change; the power-up run
+(vitrim/opstart.py) needs another retry there. Until then the two mismatch rows of the cutoff stand
+in signoff/pending.
+
+**The well diodes broke the dc bench's operating point (V3, not fixed).** The kit's n-well to
+substrate junction (ddnwpsub, inside the isolbox model) has no xschem symbol and the sign-off's
+netlist check does not know it, so the kit's dantenna (n+ to substrate) stood for each stage's
+well at its estimated size, 10.3 × 7.7 µm (Ma and Mb as one 2-finger row, 4 µm wide, 9.1 µm
+long, Mz and Mcm in a second row, an n-tie, 0.62 µm NW.c1/NW.e1 enclosure: 79 µm², 36 µm of edge).
+By hand with ddnwpsub's parameters that well leaks about 0.3 pA at 70 °C, which at code 0 at
+ff_hot (R2 about 20 GΩ) would put about 12 mV on y and 48 mV on vout (code 17: about 2.7 mV);
+dantenna's own parameters give about 0.016 pA. Attempt 1: diodes on the middle nodes m1..m4: the
+dc bench's Newton from the power-up nodesets needed gmin stepping at ff_hot; with gmin=1e-13 the
+matrix went singular at a tcore node and the .op fell back to a transient one. Attempt 2: the
+wells of Ma, Mb, Mz, Mcm and the diode moved to w (G's drain, a driven copy of m): the dc bench
+converged (ff_hot offset -2.81 mV at code 0, -0.066 mV at code 17; wells on m without diodes:
+-0.64 and -0.46 mV), but the cutoff bench at ff_hot read 165 Hz at code 0: at the end of the
+power-up the follower F was off and w sat 0.22 V below m, so the stage's devices had 0.22 V of
+forward body bias and R2 fell. Reverted to the wells on m without diodes; V3 is open.
