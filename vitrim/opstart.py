@@ -19,8 +19,10 @@ from vitrim import ngspice
 SETTLE_END = 3e-3
 # after a change of the fc code, the time for the pseudo-resistor's bias to follow
 NEXT_SPAN = 1e-3
-# largest time steps of the power-up run: the first, then the retries after "timestep too small"
-SETTLE_STEPS = ("10u", "2u", "1u")
+# (first, largest) time steps of the power-up run: the first try, then the retries after
+# "timestep too small"; the last starts with a 0.1 us step, which carried one ff_hot mismatch
+# sample of the cutoff bench past the end of the supply ramp where every 1 us start stalled
+SETTLE_STEPS = (("1u", "10u"), ("1u", "2u"), ("1u", "1u"), ("0.1u", "10u"))
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
@@ -123,14 +125,14 @@ def power_up(header, netlist, folder, name, deck, params=None, next_fccode=None)
     # the power-up run only finds a starting point, which Newton then checks; when the kit's
     # MOS models stop it with "timestep too small" (seen at the end of fast mode, where the
     # level shifters flip), it is run again with a smaller largest step, which passes there
-    for step in SETTLE_STEPS:
+    for first, step in SETTLE_STEPS:
         settle = (f"{heads(header, netlist, title)}{circuit}\n{extra}\n.control\n"
-                  f"tran 1u {end} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
+                  f"tran {first} {end} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
         try:
             ngspice.run(settle, folder, f"{name}_settle")
             break
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == SETTLE_STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or (first, step) == SETTLE_STEPS[-1]:
                 raise
     text = raw.read_text() if raw.is_file() else ""
     start = folder / f"{name}.ns"
