@@ -1,14 +1,16 @@
 vitrim settle: wake from a long power-down at the 10 Hz cutoff code
 * The run starts at power-up (uic: every node at zero, supplies ramping in 20 us) with en low,
 * so iin comes to rest at vref through the cell with no .ic. en_req rises at 50 us.
-.param tzcode=8 fccode=17 twake=50u
+* err_2ms_mv is |vout - vref| 2 ms after en_req (2.05 ms), the settling row's own limit read directly.
+.param tzcode=8 fccode=17 twake=50u idc=0
 .include benches/include/supplies_ramp.sp
 .include benches/include/randles.sp
 .include benches/include/codes.sp
 .include benches/include/wake.sp
 .model wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vitrim_wake.vvp"]
 .include benches/include/dut.sp
-isig vref iin dc 0
+* idc: DC electrode leakage through the cell, present from power-up
+isig vref iin dc {idc}
 
 .tran 1u 3m 0 4u uic
 .control
@@ -16,6 +18,7 @@ save v(vout) v(vref) v(iin) v(pre) v(fast) v(ok) v(xdut.vx)
 run
 let err = abs(v(vout) - v(vref))
 meas tran err_end find err at=3m
+meas tran err_2ms find err at=2.05m
 meas tran t_last when err=10m cross=last
 meas tran t_ok when v(ok)=0.6 rise=1
 meas tran t_pre when v(pre)=0.6 fall=1
@@ -29,6 +32,7 @@ end
 let t_ok_us = (t_ok - 50u)*1e6
 let t_pre_end_ms = (t_pre - 50u)*1000
 let t_fast_end_ms = (t_fast - 50u)*1000
-print t_settle_ms t_ok_us t_pre_end_ms t_fast_end_ms
+let err_2ms_mv = err_2ms*1000
+print t_settle_ms err_2ms_mv t_ok_us t_pre_end_ms t_fast_end_ms
 .endc
 .end

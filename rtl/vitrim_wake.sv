@@ -6,8 +6,12 @@
 `timescale 1ns / 1ps
 
 module vitrim_wake #(
-    parameter int PRE_CYCLES   = 7,   // 0.21 ms of precharge
-    parameter int FAST_CYCLES  = 33,  // 1.007 ms of fast settle
+    // pre: the precharge settles A1 within 50 us (tau = 1 MOhm x 4.6 pF), so 3 cycles are enough;
+    // fast: the DC loop must build vx to I_dc x 250 MOhm (0.23 V for 0.9 nA) while fast, since what
+    // is left when fast ends decays at the 10 Hz cutoff; 49 cycles after pre end it 0.3 ms before
+    // the 2 ms settling limit (7 and 33 left 0.79 ms, 32 mV short at ss_cold, review case V2)
+    parameter int PRE_CYCLES   = 3,   // 0.092 ms of precharge
+    parameter int FAST_CYCLES  = 52,  // 1.587 ms of fast settle, counted from the start of pre
     parameter int READY_CYCLES = 66   // 2.014 ms to ready
 ) (
     input  logic clk,
