@@ -56,3 +56,20 @@ def test_gm_loops_break_at_the_core_inverting_inputs():
         assert words[position] == f"{net}_prb"
         assert words[position - 1] == net
         assert words.count(net) == 1
+
+
+def test_required_loops_are_loops():
+    assert set(stb.REQUIRED) <= set(stb.LOOPS)
+
+
+def test_open_electrode_loop_holds_pre_with_pad_capacitance_only():
+    # review case V4: pre held, no Randles source, 2 pF of pad at iin, broken at A1's input
+    assert "tia_pre_open" in stb.REQUIRED
+    bench, top = stb.deck("tia_pre_open")
+    assert "mode_pre=1" in bench and "mode_fast=0" in bench
+    assert "randles.sp" not in bench
+    assert "cpad iin 0 2p" in bench
+    words = next(line for line in top.split("\n") if line.startswith("xa1")).split()
+    assert words[4] == "iin_prb"
+    # the pre-held loop with the Randles source keeps its electrode
+    assert "randles.sp" in stb.deck("tia_pre")[0]

@@ -25,13 +25,17 @@ LOOPS = {
     "buf": ("xbuf", 7, "vout", {"mode_pre": 0, "mode_fast": 0}, True),
     "tia_pre": ("xa1", 4, "iin", {"mode_pre": 1, "mode_fast": 0}, True),
     "tia_open": ("xa1", 4, "iin", {"mode_pre": 0, "mode_fast": 0}, False),
+    # electrode open with pre held (review case V4): the precharge path sets A1's noise gain
+    "tia_pre_open": ("xa1", 4, "iin", {"mode_pre": 1, "mode_fast": 0}, False),
 }
 PORTS = {"vdd", "vss", "vddd", "vref", "iin", "vout"}
-# loops that the specification's rows judge; the pre-held and open-input loops are printed only
-REQUIRED = ("tia", "fast", "int", "gm1", "gm2", "buf")
-# figures that the specification's rows read; the others are printed only
+# loops that the specification's rows and the project's own rows judge; the pre-held loop with
+# the Randles source and the open-input loop without pre are printed only
+REQUIRED = ("tia", "fast", "int", "gm1", "gm2", "buf", "tia_pre_open")
+# each loop's printed figure; rows read those of the required loops
 FIGURES = {"tia": "pm_tia_deg", "fast": "pm_fast_deg", "int": "pm_int_deg", "gm1": "pm_gm1_deg",
-           "gm2": "pm_gm2_deg", "buf": "pm_buf_deg", "tia_pre": "pm_tia_pre_deg", "tia_open": "pm_tia_open_deg"}
+           "gm2": "pm_gm2_deg", "buf": "pm_buf_deg", "tia_pre": "pm_tia_pre_deg", "tia_open": "pm_tia_open_deg",
+           "tia_pre_open": "pm_tia_pre_open_deg"}
 
 
 def deck(name):
