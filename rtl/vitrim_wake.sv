@@ -6,7 +6,7 @@
 `timescale 1ns / 1ps
 
 module vitrim_wake #(
-    // pre: the precharge settles A1 within 50 us (tau = 1 MOhm x 4.6 pF), so 3 cycles are enough;
+    // pre: the precharge settles A1 within 50 us (tau = 1 MOhm x 2.3 pF), so 3 cycles are enough;
     // fast: the DC loop must build vx to I_dc x 250 MOhm (0.23 V for 0.9 nA) while fast, since what
     // is left when fast ends decays at the 10 Hz cutoff; 49 cycles after pre end it 0.3 ms before
     // the 2 ms settling limit (7 and 33 left 0.79 ms, 32 mV short at ss_cold, review case V2)

@@ -130,6 +130,21 @@ wake controller counted its precharge and fast windows before the analog supply 
 order bench at tt had pre rising 70 µs before vdd). Both stages now invert on vddd, the first one
 taking ok_h on its hv gates, so ok is 0 while vdd is absent; pre now rises 54 µs after vdd.
 
+**A1 near unity noise gain with the electrode open and pre held (review case V4).** With only the
+2 pF pad at iin, the 4.6 pF precharge capacitor made the feedback factor about 0.6, and A1, which
+is compensated for the 1 nF of the electrode, had 6.8° of margin at 2.9 MHz (stb loop
+tia_pre_open, tt, schematic; 38° had been estimated by hand). A series resistor on the iin side,
+swept from 0.1 to 10 MΩ at tt, could not serve both loads: at 10 MΩ the open input reached 57° but
+the pre-held loop with the Randles source fell from 115° to 16°, since the resistor turns the
+capacitor's lead into a lag against 1 nF; at 3 MΩ the two read 32° and 23°. A capacitor switched
+onto the precharge island alone gave 26° with 40 pF and 49° only with 150 pF, because the
+iin-side switch's resistance was in series with it. Fix: a separate damping branch from iin to
+vref while pre, a 1 µm transmission gate, Rg (rppd, about 5 kΩ, 8 kΩ with the gate) and Cg
+(4 × 5 pF cmim), with the precharge capacitor halved to 2.3 pF: the noise gain is about 10 and Rg
+gives the feedback factor a lead at the crossover. stb, schematic: 58.3°, 58.2°, 56.5° with the
+input open and 72°, 69°, 76° with the Randles source (tt, ss_cold, ff_hot). A minimum-size gate
+in the branch (about 15 kΩ) gave 50° at tt.
+
 ## Benches
 
 **A loop-gain probe left a coupling capacitor outside the loop.** After a rename, a
@@ -244,3 +259,17 @@ to 0, vout sits at its rail while R2 slews C2, and at ss_cold it is still there 
 window closes, so the 10 Hz loop takes 69 ms to finish (tt recovers in 12 ms). A 2 ms window
 recovers ss_cold in 2.2 ms. Not fixed in the controller yet: the fast window on recovery should be
 2 ms, or the datasheet should state the 69 ms.
+
+## Wake
+
+**Wake with 0.9 nA of leakage missed 10 mV (review case V2).** pre holds C2 shorted, so when pre
+ends the DC loop must build vx to I_dc × 250 MΩ (0.23 V) in fast mode, and what is left when fast
+ends decays at the 10 Hz cutoff. With pre for 7 cycles and fast for 33 the fast window after pre
+was 0.79 ms: the settle bench with idc = −0.9 nA was 32 mV off at 3 ms at ss_cold (vout still
+0.10 V at fast's end), and at ff_hot the underdamped fast loop was crossing zero at fast's end
+with vx 4 mV short, which left 11 to 17 mV. The precharge settles in about 50 µs, so pre is now 3
+cycles and fast 52 (fast ends 1.69 ms after en_req), 1.50 ms of fast after pre. Settle bench,
+schematic, ±0.9 nA, with the damping branch of the precharge: 1.11 ms at tt, 1.23 ms at ss_cold,
+1.22 ms at ff_hot, at most 2.2 mV off 2 ms after en_req; 10 mismatch samples at ss_cold, +0.9 nA:
+at most 1.66 ms and 5.3 mV at 2 ms (1.58 ms with the 4.6 pF precharge and no damping branch). Without leakage tt settles in 0.64 ms
+and the order bench in 0.59 ms. The README's cycle counts are left to be updated.
