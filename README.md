@@ -13,7 +13,7 @@ matching rather than on a giant resistor. The analog core uses sg13_hv devices o
 
 ```
                         +------------[Cf 114 fF]-------------+
-                        +--[precharge 1M || 4.6p, while pre]-+
+                        +--[precharge 1M || 2.3p, while pre]-+
   Randles cell          |    +----+                          |    +--------+
   vref-[1k]-+-[10M]-+   +----|-   |                          |    |        |
             +-[1nF]-+--iin---|  A1|----------------------- vo ---| buffer |--+-- vout (10 pF)
@@ -85,14 +85,15 @@ built is listed in `signoff/pending`.
 | iin | in | ≈ vref | working electrode, virtual ground |
 | vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
 | en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
-| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 4.6 pF across A1 |
+| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref |
 | fast | in, vddd | 0/1 | 1 = fast settle: f_L ≈ 1 kHz for any code |
 | ok | out, vddd | 0/1 | bias good |
 | tz[3:0] | in, vddd | static | Ra trim, 1.76 % a step, default 8 |
 | fc[7:0] | in, vddd | static | f_L ≈ 0.55 Hz·(code + 1), default 17 (10 Hz) |
 
 The wake controller `vitrim_wake` (rtl/vitrim_wake.sv, 32.768 kHz clock) raises en on
-en_req, waits for ok, then holds pre for 7 cycles, fast for 33 cycles and raises ready after 66.
+en_req, waits for ok, then holds pre for 3 cycles (92 µs), fast for 52 cycles from the start of pre
+(1.59 ms) and raises ready after 66 (2.01 ms).
 
 ## Using the repository
 

@@ -275,12 +275,14 @@ ss_cold, and 3.6 % and 3.2 % over 19 at ff_hot; R2's stage mismatch in integ (fo
 8 µm² each) is now the larger part. Code 255 at ss_cold: 129.3 Hz nominal, 118.9 Hz lowest sample,
 4.5σ above 100 Hz; code 0 at ff_hot: 0.804 Hz nominal, 0.869 Hz highest sample, 7.6σ below 1 Hz.
 
-**One ff_hot sample of the cutoff bench stops in its power-up run (not fixed).** With the new DAC,
-sample 4 at ff_hot stops with "timestep too small" at 25.7 µs (node vdd, during the supply ramp)
-at each of the power-up's three largest steps (10, 2 and 1 µs); the same sample ran with the old
-DAC. The DAC's larger gates (about 20 pF on nd, 5 pF on iref) are the change; the power-up run
-(vitrim/opstart.py) needs another retry there. Until then the two mismatch rows of the cutoff stand
-in signoff/pending.
+**One ff_hot sample of the cutoff bench stopped in its power-up run.** With the new DAC, sample 4
+at ff_hot stopped with "timestep too small" at 25.7 µs (node vdd, just after the supply ramp) at
+each of the power-up's largest steps (10, 2 and 1 µs); the same sample ran with the old DAC, whose
+gates were smaller (now about 20 pF on nd and 5 pF on iref). A 0.5 µs largest step or the
+trapezoidal method also passed it, at 5 and 3 times the run's time; a first step of 0.1 µs with
+the usual 10 µs largest step passed in 18 s. vitrim/opstart.py now tries that last. All 20
+samples at ff_hot then run (cutoff, ff_hot, 20 samples: code 0 at most 0.867 Hz, code 255 at
+least 193 Hz).
 
 **The well diodes broke the dc bench's operating point (V3, not fixed).** The kit's n-well to
 substrate junction (ddnwpsub, inside the isolbox model) has no xschem symbol and the sign-off's
@@ -311,3 +313,15 @@ schematic, ±0.9 nA, with the damping branch of the precharge: 1.11 ms at tt, 1.
 1.22 ms at ff_hot, at most 2.2 mV off 2 ms after en_req; 10 mismatch samples at ss_cold, +0.9 nA:
 at most 1.66 ms and 5.3 mV at 2 ms (1.58 ms with the 4.6 pF precharge and no damping branch). Without leakage tt settles in 0.64 ms
 and the order bench in 0.59 ms. The README's cycle counts are left to be updated.
+Attempt 3 used the kit's own n-well to substrate junction, which it models inside isolbox
+(ddnwpsub), with isosub tied to the well so that only that junction acts, one a stage at the same
+size. At ff_hot the dc bench read vout −1339 mV (code 0) and −80 mV (code 17) from vref, and the
+cutoff at code 0 went to 2.4 Hz. A bias sweep of one such diode showed why: its current is linear
+in voltage, 4 pA/V, the simulator's gmin of 1 pS across each of the model's four junctions, against
+about 0.5 pA of junction leakage at 70 °C. With gmin at 1e-14 (a copy of the configuration, dc
+bench at ff_hot) Newton still converged, and vout read −103 mV at code 0 and −6.6 mV at code 17.
+That is the case the review named, and at the default code it takes 6.6 mV of the settling row's
+10 mV. The diodes were taken out again, since with the default gmin they give the wrong leakage
+and the whole configuration has not run at 1e-14. V3 stays open: the wells should leave the middle
+nodes (for example onto vref, where every node of R2 sits at DC), with the rectification of DR3
+checked again.
