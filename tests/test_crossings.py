@@ -80,3 +80,14 @@ def test_a_row_left_without_a_value_is_named(tmp_path):
     assert rows[("Supply current", "at most 100")] == {"ss_bcs": "55.4 met", "ff_wcs": "no value (not measured)"}
     assert units[("Supply current", "at most 100")] == "uA"
     assert crossings.unmeasured(rows) == [("Supply current", "ff_wcs")]
+
+
+def test_an_escaped_bar_stays_inside_its_cell(tmp_path):
+    table = TABLE + "| \\|vout - vref\\| 2 ms after enable | at most 10 | 1.3 | mV | ss_bcs idc=-0.9n | 0.5 | 1.3 | met on the schematic |\n"
+    rows = crossings.read_table(table)
+    assert rows[-1]["Row"] == "|vout - vref| 2 ms after enable"
+    assert rows[-1]["Worst"] == "1.3" and rows[-1]["Where"] == "ss_bcs idc=-0.9n"
+    keep(tmp_path, "ss_bcs", "settle", table)
+    text = crossings.report(tmp_path, ["ss_bcs"], TYPICAL)
+    assert "| \\|vout - vref\\| 2 ms after enable | at most 10 | mV | 1.3 met (idc=-0.9n) |" in text
+

@@ -22,18 +22,26 @@ class ReportError(ValueError):
     """A run's results are missing or can't be read."""
 
 
+# a cell ends at a bar that no backslash escapes; a row's words may hold an escaped one
+BAR = re.compile(r"(?<!\\)\|")
+
+
+def cells_of(line):
+    return [cell.strip().replace("\\|", "|") for cell in BAR.split(line.strip().strip("|"))]
+
+
 def read_table(text):
     """The rows of a signoff table.md as dicts of the named columns."""
     lines = [line.strip() for line in text.split("\n") if line.strip().startswith("|")]
     if len(lines) < 3:
         raise ReportError("the table has no rows")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise ReportError(f"the table has no column {', '.join(missing)}")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(header):
             raise ReportError(f"a table line has {len(cells)} cells where {len(header)} were expected: {line}")
         rows.append(dict(zip(header, cells)))
@@ -110,7 +118,7 @@ def report(folder, corners, typical):
     lines = ["| row | limit | unit | " + " | ".join(corners) + " |",
              "|---|---|---|" + "---|" * len(corners)]
     for (row, limit), values in rows.items():
-        lines.append(f"| {row} | {limit} | {units.get((row, limit), '')} | " + " | ".join(values.get(corner, "not run") for corner in corners) + " |")
+        lines.append(f"| {row.replace('|', chr(92) + '|')} | {limit} | {units.get((row, limit), '')} | " + " | ".join(values.get(corner, "not run") for corner in corners) + " |")
     lines += ["", "| run time, wall / cpu (s) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     times = {(corner, bench): (code, wall, cpu) for corner, bench, code, wall, cpu in runs}
     for bench in dict.fromkeys(bench for _, bench, _, _, _ in runs):
