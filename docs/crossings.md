@@ -4,8 +4,9 @@ The sign-off corners pair slow devices with cold and the low supply (ss_cold) an
 with hot and the high supply (ff_hot), with the passives following the transistors. The
 specification's ranges allow other combinations, so before the corners count as closed we run
 each block's shortest bench once at the crossings of those ranges. These runs are too long for
-CI and are not in `signoff/`. Every figure below is from the schematic netlists of the leaf cells
-through the hand-written top level, with no mismatch samples (`--samples 0`).
+CI and are not in `signoff/`. Every figure below is from the extracted netlist of the drawn core
+(tcore) with the schematic netlists of the other leaf cells, through the hand-written top level,
+with no mismatch samples (`--samples 0`).
 
 ## Command
 
@@ -13,12 +14,12 @@ through the hand-written top level, with no mismatch samples (`--samples 0`).
 make crossings
 ```
 
-`crossings/run.sh` runs `signoff sim crossings/vitrim.toml BENCH --corner NAME --samples 0 -j 2
---out build/signoff/crossings-NAME-BENCH` for each bench at each crossing, one run at a time, and
+`crossings/run.sh` runs `signoff sim crossings/vitrim.toml BENCH --corner NAME --samples 0 -j JOBS
+--out build/signoff/crossings-NAME-BENCH` for each bench at each crossing, one bench at a time, and
 keeps each run's table, log, exit code and times in `build/crossings/NAME/BENCH`.
 `python3 -m vitrim.crossings build/crossings` then lays the tables side by side; it takes each
 figure and its status from signoff's own table and judges nothing itself. `CORNERS`, `BENCHES` and
-`TRIM_CORNERS` narrow a run. `crossings/vitrim.toml` includes `signoff/vitrim.toml`, so the benches,
+`TRIM_CORNERS` narrow a run, and `JOBS` (2) sets the parallel runs of one bench. `crossings/vitrim.toml` includes `signoff/vitrim.toml`, so the benches,
 cells and locked rows are the sign-off ones, and adds the crossing corners.
 
 The benches are startup, a1_gain, stb, ac, dc, cutoff, trim, settle, supply and function. The
@@ -37,73 +38,70 @@ each sign-off corner, so only a new pairing of process and passives can tell it 
 
 ## Results
 
-Each cell holds the worst figure of the run and signoff's status for the row (the temperature and
-supply of the worst point where the row sweeps them). The table was written by
+Each cell holds the worst figure of the run and signoff's status for the row (the temperature,
+supply or leakage of the worst point where the row sweeps them). The table was written by
 `python3 -m vitrim.crossings build/crossings ss_cold ss_cold_3v6 ff_hot_3v0 ss_bcs ff_wcs` from
-the runs of 2026-12-23, on the design of commit 8afe3a4.
+the runs of 2026-12-23 on the design of commit 9689305 (the runs of startup and a1_gain on
+commit 3e6c5c5, whose bias and A1 are the same).
 
 | row | limit | unit | ss_cold | ss_cold_3v6 | ff_hot_3v0 | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
 | A1 open-loop DC gain, block bench | at least 100 | dB | 122.53 met | 123.74 met | 117 met | 122.5 met | 118.04 met |
-| Upper -3 dB edge with the Randles source | at least 1000 | Hz | 1713.1 met | 1718.9 met | 2417.6 met | 2444.2 met | 1692 met |
-| Low cutoff at the lowest DAC code (code 0, the always-on unit) | at most 1 | Hz | 0.40107 met | 0.4353 met | 0.6728 met | 0.64568 met | 0.47343 met |
-| Low cutoff at the full DAC code | at least 100 | Hz | 110.4 met | 118.22 met | 184.05 met | 182.76 met | 119.15 met |
-| Low cutoff reaches 0.7 Hz | at most 0.7 | Hz | 0.40107 met | 0.4353 met | 0.6728 met | 0.64568 met | 0.47343 met |
-| Output move for a DC input of +0.9 nA or -0.9 nA | at most 20 | mV | 0.1091 met | 0.10585 met | 0.063485 met | 0.12491 met | 0.04063 met |
-| Whole-circuit transient: transimpedance at the default trim, typical corner | at least 0.95, at most 1.05 | GOhm | 1.0871 (typical-corner row, not judged here) | 1.0848 (typical-corner row, not judged here) | 0.89869 (typical-corner row, not judged here) | 0.88873 (typical-corner row, not judged here) | 1.0968 (typical-corner row, not judged here) |
-| Whole-circuit transient: transimpedance at the default trim, every corner | at least 0.8, at most 1.25 | GOhm | 1.0871 met | 1.0848 met | 0.89869 met | 0.88873 met | 1.0968 met |
-| From enable to within 10 mV of mid-rail, at the 10 Hz cutoff code | at most 2 | ms | 0.12763 met | 0.12763 met | 0.66013 met | 0.12195 met | 0.80356 met |
+| Upper -3 dB edge with the Randles source | at least 1000 | Hz | 1707.8 met | 1712.9 met | 2412.2 met | 2438.8 met | 1686.1 met |
+| Low cutoff at the lowest DAC code (code 0, the always-on unit) | at most 1 | Hz | 0.4591 met | 0.49083 met | 0.7506 met | 0.73833 met | 0.52152 met |
+| Low cutoff at the full DAC code | at least 100 | Hz | 129.27 met | 137.08 met | 210.84 met | 214.96 met | 135.17 met |
+| Low cutoff reaches 0.7 Hz | at most 0.7 | Hz | 0.4591 met | 0.49083 met | 0.7506 missed | 0.73833 missed | 0.52152 met |
+| Output move for a DC input of +0.9 nA or -0.9 nA | at most 20 | mV | 0.016155 met | 0.070611 met | 0.023478 met | 0.030393 met | 0.086101 met |
+| Whole-circuit transient: transimpedance at the default trim, typical corner | at least 0.95, at most 1.05 | GOhm | 1.0873 (typical-corner row, not judged here) | 1.0864 (typical-corner row, not judged here) | 0.89742 (typical-corner row, not judged here) | 0.88743 (typical-corner row, not judged here) | 1.0988 (typical-corner row, not judged here) |
+| Whole-circuit transient: transimpedance at the default trim, every corner | at least 0.8, at most 1.25 | GOhm | 1.0873 met | 1.0864 met | 0.89742 met | 0.88743 met | 1.0988 met |
+| From enable to within 10 mV of mid-rail, at the 10 Hz cutoff code | at most 2 | ms | 0.65274 met | 0.69483 met | 0.59279 met | 0.54233 met | 0.76167 met |
+| Settling from enable to within 10 mV of mid-rail with +/-0.9 nA of DC electrode leakage | at most 2 | ms | 1.2259 met (idc=0.9n) | 1.3257 met (idc=0.9n) | 1.2245 met (idc=0.9n) | 1.2124 met (idc=0.9n) | 1.3714 met (idc=0.9n) |
+| \|vout - vref\| 2 ms after enable with +/-0.9 nA of DC electrode leakage | at most 10 | mV | 2.2458 met (idc=0.9n) | 2.0784 met (idc=0.9n) | 1.3039 met (idc=-0.9n) | 0.46545 met (idc=-0.9n) | 1.8721 met (idc=0.9n) |
 | Beta-multiplier bias within 10 % of its final current after supply ramp and enable | at most 50 | us | 7.0313 met | 6.3056 met | 6.3783 met | 7.141 met | 5.7092 met |
-| TIA loop phase margin, Randles source | at least 45 | deg | 62.382 met | 63.285 met | 58.3 met | 57.608 met | 63.743 met |
-| TIA loop phase margin with fast-settle held | at least 45 | deg | 59.836 met | 60.934 met | 54.61 met | 53.807 met | 61.457 met |
-| Integrator amplifier loop phase margin | at least 45 | deg | 65.534 met | 66.1 met | 61.08 met | 60.586 met | 66.513 met |
-| First transconductor stage amplifier loop phase margin | at least 45 | deg | 88.472 met | 89.433 met | 80.635 met | 80.554 met | 89.461 met |
-| Second transconductor stage amplifier loop phase margin | at least 45 | deg | 68.376 met | 68.557 met | 59.036 met | 59.333 met | 68.222 met |
-| Output buffer loop phase margin, 10 pF load | at least 45 | deg | 70.486 met | 70.842 met | 61.67 met | 59.97 met | 72.57 met |
-| Supply current, enabled, typical corner | at most 100 | uA | 33.108 (typical-corner row, not judged here) | 35.466 (typical-corner row, not judged here) | 68.717 (typical-corner row, not judged here) | 55.413 (typical-corner row, not judged here) | 45.434 (typical-corner row, not judged here) |
-| Power-down current at 70 C | at most 50 | nA | 0.24109 met (temp=70) | 0.27724 met (temp=70) | 1.7708 met (temp=70) | 0.24159 met (temp=70) | 3.027 met (temp=70) |
-| Transimpedance error from 1 GOhm after the production trim at 27 C, over 0-70 C and 3.0-3.6 V | at most 5 | % | not run | not run | not run | 1.4396 met (temp=70 vdd=3.0) | 0.762 met (temp=70 vdd=3.0) |
-| Pre-trim transimpedance at the default code, every corner (reported) | no limit | GOhm | not run | not run | not run | 0.89585 measured | 1.0926 measured |
+| TIA loop phase margin, Randles source | at least 45 | deg | 62.488 met | 63.39 met | 58.431 met | 57.738 met | 63.848 met |
+| TIA loop phase margin with fast-settle held | at least 45 | deg | 59.979 met | 61.071 met | 54.799 met | 53.995 met | 61.599 met |
+| Integrator amplifier loop phase margin | at least 45 | deg | 65.507 met | 66.074 met | 61.041 met | 60.548 met | 66.487 met |
+| First transconductor stage amplifier loop phase margin | at least 45 | deg | 87.456 met | 88.436 met | 80.192 met | 79.899 met | 88.67 met |
+| Second transconductor stage amplifier loop phase margin | at least 45 | deg | 67.254 met | 67.43 met | 58.333 met | 58.461 met | 67.295 met |
+| Output buffer loop phase margin, 10 pF load | at least 45 | deg | 70.456 met | 70.811 met | 61.64 met | 59.94 met | 72.539 met |
+| TIA loop phase margin with pre held and the electrode open (2 pF of pad at iin) | at least 45 | deg | 58.197 met | 61.468 met | 54.301 met | 52.061 met | 62.623 met |
+| Supply current, enabled, typical corner | at most 100 | uA | 33.099 (typical-corner row, not judged here) | 35.457 (typical-corner row, not judged here) | 67.599 (typical-corner row, not judged here) | 49.342 (typical-corner row, not judged here) | 44.392 (typical-corner row, not judged here) |
+| Power-down current at 70 C | at most 50 | nA | 0.46959 met (temp=70) | 0.55151 met (temp=70) | 1.9054 met (temp=70) | 0.44904 met (temp=70) | 3.226 met (temp=70) |
+| Transimpedance error from 1 GOhm after the production trim at 27 C, over 0-70 C and 3.0-3.6 V | at most 5 | % | not run | not run | not run | 1.5094 met (temp=70 vdd=3.0) | 0.8219 met (temp=70 vdd=3.0) |
+| Pre-trim transimpedance at the default code, every corner (reported) | no limit | GOhm | not run | not run | not run | 0.89641 measured | 1.0934 measured |
 
-Every row is met at every crossing. Two rows hold at the typical corner alone (the typical
-function row and the enabled supply current); signoff sim judges them at any corner it is given,
-so their figures are shown unjudged, and the function bench exits with 1 at every crossing only
-because of the typical row. The closest figures are these:
+Every row is met at every crossing. The stretch row for a 0.7 Hz cutoff at code 0 misses at
+ff_hot_3v0 (0.751 Hz) and ss_bcs (0.738 Hz), as at ff_hot in CI, since the DAC's unit current was
+raised to keep code 255 above 100 Hz over mismatch (review case V1). Two rows hold at the typical
+corner alone (the typical function row and the enabled supply current). signoff sim judges them at
+any corner it is given, so their figures are shown unjudged, and the function bench exits with 1
+at every crossing only because of the typical row. The closest figures are these:
 
-- The upper edge is lowest at ff_wcs (1692 Hz), below ss_cold's 1713 Hz, because the wcs Cf and
-  Req outweigh the fast A1. The extracted core is still to be run.
-- The cutoff at code 255 is lowest at ss_cold (110 Hz, as in CI), then ff_wcs (119 Hz) and
-  ss_cold_3v6 (118 Hz). Over mismatch ss_cold's 3σ point is below 100 Hz (review case V1), and
-  ff_wcs will be near it.
-- The settling from enable is slowest at ff_wcs (0.80 ms), against 0.66 ms at ff_hot_3v0.
-- The trim at ss_bcs picks tz code 1 (pre-trim 0.896 GΩ), one code from the end of the range.
-  Mismatch on the pre-trim value (0.27 % σ at tt) still leaves that code in range, but a slower
-  rppd or a larger spread would not.
-- The stability margins are lowest at ss_bcs and ff_hot_3v0 (53.8° with fast held, 57.6° for the
-  TIA), 9° above the row.
-
-Also printed by the same runs: the TIA margin with pre held is 107° to 117° and with the input
-open 74° to 76°; the cutoff at code 1 is 0.80 to 1.31 Hz; the function bench's THD is 0.08 to
-0.21 % and vx stays between −0.024 and −0.255 V about vref with 0.5 nA of DC; the enabled supply
-current at 70 °C is at most 68.7 µA (ff_hot_3v0), and with vddd absent the power-down current is
-at most 3.1 nA (ff_wcs).
+- The upper edge is lowest at ff_wcs (1686 Hz), below ss_cold's 1708 Hz, because the wcs Cf and
+  Req outweigh the fast A1.
+- The cutoff at code 255 is lowest at ss_cold (129 Hz, as in CI), then ff_wcs (135 Hz).
+- The settling from enable is slowest at ff_wcs, 0.76 ms without leakage and 1.37 ms with
+  +0.9 nA, where 1.9 mV is left 2 ms after enable (2.2 mV at ss_cold).
+- The trim at ss_bcs picks a code near the end of its range (pre-trim 0.896 GΩ) and leaves 1.51 %.
+- The stability margins are lowest at ss_bcs: 52.1° with pre held and the electrode open, 54.0°
+  with fast held, 57.7° for the TIA.
 
 ## Run times
 
-One ngspice thread a run; supply and trim run their sweep points two at a time (`-j 2`). The
-whole set took 3505 s of wall time and 3841 s of CPU time, in three invocations of crossings/run.sh
-(the ac and dc benches were added last).
+One ngspice thread a run (`JOBS=1`, each corner's crossings/run.sh in parallel with the others).
+The whole set took 4673 s of CPU time, and 1087 s of wall time for the
+longest corner; startup and a1_gain ran first in a separate invocation.
 
 | run time, wall / cpu (s) | ss_cold | ss_cold_3v6 | ff_hot_3v0 | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| a1_gain | 1 / 2 | 1 / 1 | 1 / 2 | 1 / 1 | 1 / 1 |
-| ac | 25 / 25 | 21 / 22 | 21 / 21 | 22 / 23 | 23 / 23 |
-| cutoff | 82 / 83 | 79 / 79 | 69 / 69 | 63 / 63 | 61 / 61 |
-| dc | 72 / 73 | 66 / 67 | 58 / 58 | 66 / 67 | 136 / 137 |
-| function | 179 / 179 (exit 1) | 213 / 213 (exit 1) | 207 / 207 (exit 1) | 158 / 158 (exit 1) | 178 / 177 (exit 1) |
-| settle | 59 / 60 | 63 / 63 | 60 / 60 | 53 / 53 | 56 / 56 |
-| startup | 16 / 16 | 16 / 16 | 14 / 14 | 13 / 14 | 12 / 13 |
-| stb | 204 / 205 | 217 / 217 | 183 / 184 | 173 / 174 | 161 / 162 |
-| supply | 14 / 28 | 19 / 36 | 17 / 33 | 14 / 28 | 16 / 32 |
-| trim | not run | not run | not run | 161 / 283 | 160 / 282 |
-| all | 653 / 672 | 695 / 715 | 629 / 648 | 724 / 865 | 804 / 946 |
+| a1_gain | 1 / 2 | 1 / 2 | 1 / 2 | 1 / 2 | 1 / 1 |
+| ac | 27 / 27 | 28 / 28 | 28 / 28 | 30 / 30 | 25 / 25 |
+| cutoff | 68 / 68 | 68 / 68 | 60 / 59 | 65 / 65 | 71 / 71 |
+| dc | 33 / 33 | 35 / 35 | 29 / 29 | 29 / 29 | 33 / 33 |
+| function | 275 / 255 (exit 1) | 271 / 252 (exit 1) | 271 / 249 (exit 1) | 241 / 238 (exit 1) | 233 / 221 (exit 1) |
+| settle | 276 / 275 | 280 / 280 | 263 / 263 | 296 / 290 | 269 / 269 |
+| startup | 15 / 16 | 17 / 18 | 15 / 16 | 16 / 16 | 17 / 17 |
+| stb | 154 / 154 | 155 / 155 | 144 / 144 | 156 / 155 | 142 / 142 |
+| supply | 45 / 45 | 48 / 48 | 50 / 50 | 66 / 49 | 68 / 55 |
+| trim | not run | not run | not run | 187 / 187 | 178 / 178 |
+| all | 894 / 874 | 904 / 885 | 862 / 840 | 1087 / 1061 | 1037 / 1013 |

@@ -37,10 +37,10 @@ table, those of the long runs outside CI in docs/records.md and docs/crossings.m
 
 | Case | Failing case | Severity | Fix | Shown by |
 |---|---|---|---|---|
-| V1 | The cutoff at code 255 had 10 % margin at ss_cold, and one 1/4 µm device set every code's current: σ(f_L) of 5.6 % over 20 samples put the 3σ part at 92 Hz against 100 Hz. | major | @@V1fix | cutoff_low_end_mismatch and cutoff_high_end_mismatch rows, 20 samples at ss_cold and ff_hot (@@V1). |
-| V2 | From enable with ±0.9 nA of leakage, pre holds C2 shorted and fast has 0.79 ms to remove I_dc·1 GΩ: 11 to 12 mV off at 3 ms at ff_hot, 32 mV at ss_cold. | major | @@V2fix | settle_leak rows at every corner with both signs, and 10 samples at the worst corner and sign (@@V2). |
-| V3 | R2's stage wells leak into y at 70 °C and the MOS models carry no well diode; at code 0 (R2 ≈ 22 GΩ) 0.1 to 0.3 pA a stage gives tens of mV at vout. | major | @@V3fix | dc bench at ff_hot at codes 0 and 17 with the diodes (@@V3). |
-| V4 | With the electrode open and pre held, the precharge capacitor brings A1 near unity noise gain (about 38° by hand). | major | @@V4fix | stability_tia_pre_open row at every corner (@@V4). |
+| V1 | The cutoff at code 255 had 10 % margin at ss_cold, and one 1/4 µm device set every code's current: σ(f_L) of 5.6 % over 20 samples put the 3σ part at 92 Hz against 100 Hz. | major | Every ratio of the DAC is built from identical 2/8 µm units: Mp1 and Mu of nine units each (three in parallel, three in series), the binary branches of 2^i units. Mn0 has 29 units, which raises the unit current to 0.54 nA, so code 255 rises at ss_cold while code 0 stays below 1 Hz at ff_hot. | cutoff_low_end_mismatch and cutoff_high_end_mismatch rows, 20 samples at ss_cold and ff_hot (@@V1). |
+| V2 | From enable with ±0.9 nA of leakage, pre holds C2 shorted and fast has 0.79 ms to remove I_dc·1 GΩ: 11 to 12 mV off at 3 ms at ff_hot, 32 mV at ss_cold. | major | pre lasts 3 cycles (92 µs; the precharge settles in about 50 µs) and fast 52 cycles from the start of pre, so fast runs 1.5 ms after pre and builds vx for the leakage. ready stays at 66 cycles. | settle_leak rows at every corner with both signs, and 10 samples at the worst corner and sign (@@V2). |
+| V3 | R2's stage wells leak into y at 70 °C and the MOS models carry no well diode; at code 0 (R2 ≈ 22 GΩ) 0.1 to 0.3 pA a stage gives tens of mV at vout. | major | Open. The wells are to leave R2's middle nodes. With the kit's n-well diode (isolbox) on each well the dc bench reads vout −103 mV (code 0) and −6.6 mV (code 17) from vref at ff_hot, with gmin lowered to 1e-14 so that the simulator's own junction conductance does not swamp the leakage (docs/failures.md). | dc bench at ff_hot at codes 0 and 17 with the diodes, a run outside CI; pending (v3_well_diodes). |
+| V4 | With the electrode open and pre held, the precharge capacitor brings A1 near unity noise gain (about 38° by hand). | major | A damping branch from iin to vref while pre is held (a transmission gate, about 8 kΩ of rppd and 4 × 5 pF of cmim), and the precharge capacitor halved to 2.3 pF. A series resistor on the iin side traded this loop against the pre-held loop with the Randles source. | stability_tia_pre_open row at every corner (@@V4). |
 | V5 | With A3 and A4 inside the drawn block, the stb bench could not break their loops. | minor | A3's and A4's inverting inputs are pins of tcore (n3_inn, n4_inn), joined to n3 and n4 in the top level. | stability_gm1 and stability_gm2 rows, broken at those pins on the extracted core at every corner. |
 
 ## Found in design
