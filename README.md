@@ -39,41 +39,70 @@ suppression) and 4.3 (amplifiers).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vitrim.toml` in a clean clone (the CI run)
-on the schematic netlists of the leaf cells through the hand-written top level (no layout is extracted yet), with the wake
-controller running in ngspice's d_cosim where the bench names it. Corners: tt (3.3 V, 27 °C),
-ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C).
+Every figure below comes from one `signoff run signoff/vitrim.toml` in a clean clone (the CI run
+of commit ee55c80). The macro's benches simulate the extracted netlist of the drawn core (tcore:
+the divider, A3, A4 and the trim switches, capacitance extracted) with the schematic netlists of
+the other leaf cells through the hand-written top level, with the wake controller running in
+ngspice's d_cosim where the bench names it; the block benches (a1_gain, startup, rppd_noise) run
+one leaf cell's schematic. The netlist column says which. Corners: tt (3.3 V, 27 °C), ss_cold
+(ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C). Rows marked (own) are the
+project's rows beyond the specification's.
 
-| row | bench | tt | ss_cold | ff_hot | limit | status |
-|---|---|---|---|---|---|---|
-| transimpedance at the default code (GΩ) | function | 0.991 | 1.087 | 0.898 | 0.95–1.05 at tt, 0.80–1.25 | met |
-| transimpedance error after trim, 0–70 °C, 3.0–3.6 V (%) | trim | ≤ 0.98 | ≤ 0.95 | ≤ 1.31 | ≤ 5 | met |
-| same, 20 mismatch samples at tt (%) | trim | ≤ 0.93 | | | ≤ 5 | met (yield 20 of 20) |
-| pre-trim transimpedance at 27 °C, 3.3 V (GΩ) | trim | 0.995 | 1.094 | 0.895 | reported | σ/mean 0.27 % over 20 samples |
-| upper −3 dB edge (Hz) | ac | 2043 | 1713 | 2447 | ≥ 1000 | met on the schematic; extracted core pending |
-| output move for ±0.9 nA DC (mV) | dc | 0.029 | 0.109 | 0.069 | ≤ 20 | met; ≤ 0.14 over 20 samples |
-| low cutoff at code 0 (Hz) | cutoff | 0.52 | 0.40 | 0.73 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
-| low cutoff at code 255 (Hz) | cutoff | 145 | 110 | 194 | ≥ 100 | met |
-| settling from enable to 10 mV, 10 Hz code (ms) | settle | 0.64 | 0.13 | 0.66 | ≤ 2 | met; ≤ 0.90 over 10 samples |
-| settling after a late vdd, vddd first (ms) | order | 0.59 | 0.08 | 0.62 | ≤ 2 (own row) | met; pre starts 58 µs after vdd |
-| input noise, 1 Hz–1 kHz, .noise estimate (pA rms) | noise | 3.52 | 3.45 | 3.68 | ≤ 30 | met on the schematic; extracted core pending |
-| supply current, enabled (µA) | supply | 41.3 | | | ≤ 100 at tt | met |
-| power-down current at 70 °C (nA) | supply | 0.53 | 0.24 | 2.99 | ≤ 50 | met |
-| TIA loop phase margin (°) | stb | 60.8 | 62.4 | 59.1 | ≥ 45 | met |
-| TIA loop with fast held (°) | stb | 57.8 | 59.8 | 55.6 | ≥ 45 | met |
-| integrator amplifier loop (°) | stb | 63.8 | 65.5 | 61.4 | ≥ 45 | met |
-| transconductor stages A3, A4 (°) | stb | 85.4, 64.2 | 88.5, 68.4 | 81.3, 59.1 | ≥ 45 | met |
-| output buffer, 10 pF (°) | stb | 66.6 | 70.5 | 61.8 | ≥ 45 | met |
-| bias start-up, ramp or en edge (µs) | startup | 6.4 | 7.0 | 5.8 | ≤ 50 | met |
-| A1 open-loop gain (dB) | a1_gain | 121.8 | 122.5 | 118.0 | ≥ 100 | met |
-| model agreement, linearity; logic bench, reset, flow | — | | | | | not built yet |
+| row | bench | netlist | tt | ss_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|---|---|
+| transimpedance at the default code (GΩ) | function | core extracted | 0.991 | 1.087 | 0.897 | 0.95–1.05 at tt, 0.80–1.25 | met |
+| transimpedance error after trim, 0–70 °C, 3.0–3.6 V (%) | trim | core extracted | ≤ 0.91 | ≤ 1.01 | ≤ 1.38 | ≤ 5 | met |
+| same, 20 mismatch samples at tt (%) | trim | core extracted | ≤ 0.79 | | | ≤ 5 | met (yield 20 of 20) |
+| pre-trim transimpedance at 27 °C, 3.3 V (GΩ) | trim | core extracted | 0.996 | 1.095 | 0.895 | reported | σ/mean 0.23 % over 20 samples at tt |
+| upper −3 dB edge (Hz) | ac | core extracted | 2037 | 1708 | 2441 | ≥ 1000 | met |
+| output move for ±0.9 nA DC (mV) | dc | core extracted | 0.054 | 0.016 | 0.082 | ≤ 20 | met; ≤ 0.124 over 20 samples at tt, ≤ 0.118 over 10 at ss_cold and ff_hot (own) |
+| low cutoff at code 0 (Hz) | cutoff | core extracted | 0.58 | 0.46 | 0.80 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
+| same, 20 samples at ss_cold and ff_hot (Hz, own) | cutoff | core extracted | | 0.39–0.51 | 0.71–0.87 | ≤ 1 | met; σ 4.4 % at ff_hot |
+| low cutoff at code 255 (Hz) | cutoff | core extracted | 167 | 129 | 221 | ≥ 100 | met |
+| same, 20 samples at ss_cold and ff_hot (Hz, own) | cutoff | core extracted | | 109–142 | 193–238 | ≥ 100 | met; σ 5.5 % at ss_cold, mean 3.9σ above 100 Hz |
+| settling from enable to 10 mV, 10 Hz code (ms) | settle | core extracted | 0.64 | 0.65 | 0.60 | ≤ 2 | met; ≤ 0.78 over 10 samples at tt |
+| same with ±0.9 nA of leakage from power-up (ms, own) | settle | core extracted | 1.11 | 1.23 | 1.22 | ≤ 2 | met; ≤ 1.64 over 10 samples at ss_cold, +0.9 nA |
+| \|vout − vref\| 2 ms after enable with ±0.9 nA (mV, own) | settle | core extracted | 0.57 | 2.25 | 1.24 | ≤ 10 | met |
+| settling after a late vdd, vddd first (ms, own) | order | core extracted | 0.59 | 0.60 | 0.56 | ≤ 2 | met; pre starts 58 µs after vdd |
+| input noise, 1 Hz–1 kHz, .noise estimate (pA rms) | noise | core extracted | 3.52 | 3.45 | 3.68 | ≤ 30 | met |
+| supply current, enabled (µA) | supply | core extracted | 41.2 | | | ≤ 100 at tt | met |
+| power-down current at 70 °C (nA) | supply | core extracted | 0.70 | 0.47 | 3.05 | ≤ 50 | met |
+| TIA loop phase margin (°) | stb | core extracted | 60.9 | 62.5 | 59.2 | ≥ 45 | met |
+| TIA loop with fast held (°) | stb | core extracted | 58.0 | 60.0 | 55.8 | ≥ 45 | met |
+| TIA loop with pre held, electrode open (°, own) | stb | core extracted | 58.3 | 58.2 | 56.5 | ≥ 45 | met |
+| integrator amplifier loop (°) | stb | core extracted | 63.7 | 65.5 | 61.4 | ≥ 45 | met |
+| transconductor stages A3, A4 (°) | stb | core extracted | 84.7, 63.3 | 87.5, 67.3 | 80.9, 58.4 | ≥ 45 | met |
+| output buffer, 10 pF (°) | stb | core extracted | 66.5 | 70.5 | 61.8 | ≥ 45 | met |
+| bias start-up, ramp or en edge (µs) | startup | schematic | 6.4 | 7.0 | 5.8 | ≤ 50 | met |
+| A1 open-loop gain (dB, own) | a1_gain | schematic | 121.8 | 122.5 | 118.0 | ≥ 100 | met |
+| rppd noise against √(4kTR) (own) | rppd_noise | schematic | 1.000 | 1.000 | 1.000 | 0.95–1.05 | met |
+| core current gain against 1/400 at 250 Hz (%, own) | gain (signoff/tcore.toml) | extracted | −0.011 | −0.009 | −0.018 | ±1 | met |
+| model agreement, linearity; logic bench, reset, flow | — | | | | | | not built yet |
 
-Printed alongside (same run): the TIA margin with pre held is 115°, 107° and 121°, and with the
-input open 75°, 76° and 73° (tt, ss_cold, ff_hot); the function bench's THD at 0.8 nApp is 0.15 %,
-0.08 % and 0.16 %, and vx spans −0.027 to −0.229 V about vref at tt with 0.5 nA of DC; the cutoff at
-code 1 is 1.03 Hz at tt. The simulation's rppd resistors make thermal noise (the rppd_noise bench
-reads 1.000 of √(4kTR) at every corner), so the noise figure counts them. Everything not yet met or
-built is listed in `signoff/pending`.
+The same run prints more figures. The function bench's THD at 0.8 nApp is 0.17 % at tt, and vx
+spans −0.027 to −0.229 V about vref with 0.5 nA of DC. The TIA's margin with pre held and the
+Randles source is 72°, 69° and 76°, and with the input open and pre low 75°, 76° and 73° (tt,
+ss_cold, ff_hot). The simulation's rppd resistors make
+thermal noise, so the noise figure counts them. Everything not yet met or built is listed in
+`signoff/pending`, among them R2's well leakage at 70 °C (review case V3), which no bench
+simulates yet.
+
+The design review's long runs outside CI are in docs/records.md (A1's offset forced to ±3σ, the
+full leakage under the tone, the settled DC shift, the recovery from 2 nA), the specification's
+crossings (slow and cold at both supplies, fast and hot at the low supply, passives against
+transistors) in docs/crossings.md, where every row is met. The review's cases and the run that
+shows each are in docs/design_review.md, the failures met in design in docs/failures.md.
+
+## Layout
+
+The feedback transconductor is drawn in Magic by one Tcl script (layout/tcore.tcl): the rppd
+divider in one array with its matched units interleaved about a common centre and dummies at both
+ends, A3 and A4 with interdigitated input pairs, the trim switches at the n3 end, and a substrate
+guard ring. `signoff run signoff/tcore.toml` passes DRC, LVS and capacitance extraction, and the
+planted layout fault (a unit of the attenuator wired into the wrong leg) is caught by LVS. The core
+measures 104,648 µm² (tcore.area_um2 in the same run). docs/layout.md describes the floorplan.
+
+![tcore layout](docs/tcore_layout.png)
 
 ## Pins
 
@@ -107,7 +136,8 @@ make check       # the tests: unit tests of the measurement code, then signoff r
 ```
 
 CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
-`make check`. A whole `make check` takes about 20 minutes on 8 cores.
+`make check`. The CI run of commit ee55c80 in a clean clone with an empty HOME took 16 minutes of
+wall time and 120 CPU-minutes on 8 cores.
 
 The project needs these tools of the machine image: ngspice 45 with d_cosim and Icarus
 Verilog support, xschem, Icarus Verilog, and `signoff`, the sign-off command. `signoff run

@@ -254,14 +254,15 @@ estimate had given 0.148 mV. One attempt to bring it back: input pair 840 µm an
 read 0.142 mV at tt on the follower bench, but the macro's .op then failed to converge by Newton
 alone in the stb, ac and noise benches at tt and ss_cold, so the sizing was put back. A1 stays as
 drawn: the budget is the plan's, not a row of the specification, and every row that A1's offset
-reaches (dc, settle and their mismatch rows) is met. The wake still settles by 1.02 ms at ss_cold
+reaches (dc, settle and their mismatch rows) is met. The wake still settles by 0.91 ms at ss_cold
 with the offset forced to the measured 3σ of 0.49 mV (settle_offset, docs/records.md).
 
 **A 1 ms fast window does not recover ss_cold from 2 nA of leakage.** After the leakage steps back
 to 0, vout sits at its rail while R2 slews C2, and at ss_cold it is still there when a 1 ms fast
-window closes, so the 10 Hz loop takes 69 ms to finish (tt recovers in 12 ms). A 2 ms window
-recovers ss_cold in 2.2 ms. Not fixed in the controller yet: the fast window on recovery should be
-2 ms, or the datasheet should state the 69 ms.
+window closes, so the 10 Hz loop takes 59 ms to finish (tt recovers in 9.5 ms; first measured on
+the schematic core as 69 and 12 ms). A 2 ms window recovers ss_cold in 2.2 ms. Not fixed in the
+controller yet: the fast window on recovery should be 2 ms, or the datasheet should state the
+59 ms.
 
 ## Cutoff DAC and R2's wells (design review V1, V3)
 
@@ -274,6 +275,9 @@ The cutoff bench (schematic) then reads σ 5.0 % (code 255) and 5.2 % (code 0) o
 ss_cold, and 3.6 % and 3.2 % over 19 at ff_hot; R2's stage mismatch in integ (follower pair F/G,
 8 µm² each) is now the larger part. Code 255 at ss_cold: 129.3 Hz nominal, 118.9 Hz lowest sample,
 4.5σ above 100 Hz; code 0 at ff_hot: 0.804 Hz nominal, 0.869 Hz highest sample, 7.6σ below 1 Hz.
+The CI run of commit ee55c80 (with the new precharge) reads code 255 at ss_cold 109.4 to 142.3 Hz
+over its 20 samples (mean 127.7 Hz, σ 7.0 Hz, 3.9σ above 100 Hz) and code 0 at ff_hot 0.71 to
+0.87 Hz (σ 0.035 Hz).
 
 **One ff_hot sample of the cutoff bench stopped in its power-up run.** With the new DAC, sample 4
 at ff_hot stopped with "timestep too small" at 25.7 µs (node vdd, just after the supply ramp) at
@@ -300,19 +304,6 @@ converged (ff_hot offset -2.81 mV at code 0, -0.066 mV at code 17; wells on m wi
 power-up the follower F was off and w sat 0.22 V below m, so the stage's devices had 0.22 V of
 forward body bias and R2 fell. Reverted to the wells on m without diodes; V3 is open.
 
-## Wake
-
-**Wake with 0.9 nA of leakage missed 10 mV (review case V2).** pre holds C2 shorted, so when pre
-ends the DC loop must build vx to I_dc × 250 MΩ (0.23 V) in fast mode, and what is left when fast
-ends decays at the 10 Hz cutoff. With pre for 7 cycles and fast for 33 the fast window after pre
-was 0.79 ms: the settle bench with idc = −0.9 nA was 32 mV off at 3 ms at ss_cold (vout still
-0.10 V at fast's end), and at ff_hot the underdamped fast loop was crossing zero at fast's end
-with vx 4 mV short, which left 11 to 17 mV. The precharge settles in about 50 µs, so pre is now 3
-cycles and fast 52 (fast ends 1.69 ms after en_req), 1.50 ms of fast after pre. Settle bench,
-schematic, ±0.9 nA, with the damping branch of the precharge: 1.11 ms at tt, 1.23 ms at ss_cold,
-1.22 ms at ff_hot, at most 2.2 mV off 2 ms after en_req; 10 mismatch samples at ss_cold, +0.9 nA:
-at most 1.66 ms and 5.3 mV at 2 ms (1.58 ms with the 4.6 pF precharge and no damping branch). Without leakage tt settles in 0.64 ms
-and the order bench in 0.59 ms. The README's cycle counts are left to be updated.
 Attempt 3 used the kit's own n-well to substrate junction, which it models inside isolbox
 (ddnwpsub), with isosub tied to the well so that only that junction acts, one a stage at the same
 size. At ff_hot the dc bench read vout −1339 mV (code 0) and −80 mV (code 17) from vref, and the
@@ -325,3 +316,17 @@ That is the case the review named, and at the default code it takes 6.6 mV of th
 and the whole configuration has not run at 1e-14. V3 stays open: the wells should leave the middle
 nodes (for example onto vref, where every node of R2 sits at DC), with the rectification of DR3
 checked again.
+
+## Wake
+
+**Wake with 0.9 nA of leakage missed 10 mV (review case V2).** pre holds C2 shorted, so when pre
+ends the DC loop must build vx to I_dc × 250 MΩ (0.23 V) in fast mode, and what is left when fast
+ends decays at the 10 Hz cutoff. With pre for 7 cycles and fast for 33 the fast window after pre
+was 0.79 ms: the settle bench with idc = −0.9 nA was 32 mV off at 3 ms at ss_cold (vout still
+0.10 V at fast's end), and at ff_hot the underdamped fast loop was crossing zero at fast's end
+with vx 4 mV short, which left 11 to 17 mV. The precharge settles in about 50 µs, so pre is now 3
+cycles and fast 52 (fast ends 1.69 ms after en_req), 1.50 ms of fast after pre. Settle bench,
+extracted core, ±0.9 nA, with the damping branch of the precharge: 1.11 ms at tt, 1.23 ms at ss_cold,
+1.22 ms at ff_hot, at most 2.2 mV off 2 ms after en_req; 10 mismatch samples at ss_cold, +0.9 nA:
+at most 1.66 ms and 5.3 mV at 2 ms (1.58 ms with the 4.6 pF precharge and no damping branch). Without leakage tt settles in 0.64 ms
+and the order bench in 0.59 ms.

@@ -12,7 +12,7 @@ draws around them.
 ## Floorplan
 
 The resistor array stands on the left, the trim switches at its n3 end, and A3 above A4 on the
-right, each with its Cc beside its output trunk. The core measures 105,000 µm² (LVS, tcore.area_um2).
+right, each with its Cc beside its output trunk. The core measures 104,648 µm² (tcore.area_um2).
 
 The array holds every 125 kΩ unit of the divider in one row of 146 columns at 0.9 µm pitch. The
 143 columns of full units are drawn alike and end on the same two lines, so that each sees the
@@ -53,12 +53,12 @@ tests/faults/attenuator_unit_on_3r.patch is caught by LVS.
 |---|---|---|---|
 | current gain error (%) | −0.011 | −0.009 | −0.018 |
 
-The macro's benches simulate the extracted core through signoff/vitrim.toml. With no mismatch
-samples:
+The macro's benches simulate the extracted core through signoff/vitrim.toml. In the CI run of
+commit ee55c80 (no mismatch samples), against the schematic core at tt on an earlier design:
 
 | figure | tt | ss_cold | ff_hot | schematic tt |
 |---|---|---|---|---|
-| upper −3 dB edge, ac (Hz) | 2038 | 1709 | 2442 | 2043 |
+| upper −3 dB edge, ac (Hz) | 2037 | 1708 | 2441 | 2043 |
 | input noise, noise (pA rms) | 3.52 | 3.45 | 3.68 | 3.52 |
 | A3 loop margin, stb (°) | 84.7 | 87.5 | 80.9 | 85.4 |
 | A4 loop margin, stb (°) | 63.3 | 67.3 | 58.4 | 64.2 |

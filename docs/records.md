@@ -4,17 +4,18 @@ Some of the design review's cases need runs that are too long for CI or that for
 no sign-off bench sets. Each is a make target that runs `signoff sim records/vitrim.toml` through
 `records/run.sh`, which keeps every run's log, table and times in `build/records/CASE/`. The
 configuration includes `signoff/vitrim.toml` and adds the benches below; it lives outside
-`signoff/`, so CI does not run it. Every figure here comes from the schematic netlists of the
-leaf cells through the hand-written top level (no layout is extracted yet), on the design of
-commit 8afe3a4, with no mismatch samples unless a sample count is given. Times are wall and CPU
-seconds on this machine, with ngspice on one thread a run.
+`signoff/`, so CI does not run it. Every figure here comes from the extracted netlist of the
+drawn core (tcore) with the schematic netlists of the other leaf cells, through the hand-written
+top level, on the design of commit 9689305 (A1's offset on 3e6c5c5, whose A1 is the same), with no
+mismatch samples unless a sample count is given. Times are wall and CPU seconds on this machine,
+with ngspice on one thread a run; `JOBS` sets the parallel runs of one target's sample runs.
 
 | target | runs | wall (s) | CPU (s) |
 |---|---|---|---|
-| `make dr1` | a1_offset at tt and ss_cold over 300 samples, settle_offset at five offsets at tt and ss_cold, dc over 20 and settle over 10 samples at ss_cold | 1818 | 3392 |
-| `make dr2` | function at ss_cold with 0.9 nA of DC | 213 | 213 |
-| `make dr3` | shift at tt, ss_cold and ff_hot | 357 | 359 |
-| `make dr11` | recovery and recovery_fast at tt and ss_cold, recovery_fast_2ms at ss_cold | 581 | 585 |
+| `make dr1` | a1_offset at tt and ss_cold over 300 samples, settle_offset at five offsets at tt and ss_cold, dc over 20 samples at ss_cold, settle over 10 samples at ss_cold and at ff_hot | 2603 | 5135 |
+| `make dr2` | function at ss_cold with 0.9 nA of DC | 264 | 264 |
+| `make dr3` | shift at tt, ss_cold and ff_hot | 1375 | 1351 |
+| `make dr11` | recovery and recovery_fast at tt and ss_cold, recovery_fast_2ms at ss_cold | 2627 | 2610 |
 
 ## DR1: A1's offset forced to ±3σ in the wake
 
@@ -36,27 +37,30 @@ Command: `make dr1` (`signoff sim records/vitrim.toml settle_offset --corner C -
 
 | corner | dvt1 (mV) | iin − vref at 3 ms (mV) | settling (ms) | \|vout − vref\| at 3 ms (mV) | result |
 |---|---|---|---|---|---|
-| tt | 0 | −0.086 | 0.636 | 0.23 | met |
-| tt | +0.45 | +0.372 | 0.846 | 0.13 | met |
-| tt | −0.45 | −0.544 | 0.874 | 0.58 | met |
-| tt | +0.49 | +0.413 | 0.852 | 0.16 | met |
-| tt | −0.49 | −0.585 | 0.877 | 0.61 | met |
-| ss_cold | 0 | −0.073 | 0.128 | 0.21 | met |
-| ss_cold | +0.45 | +0.386 | 0.985 | 1.31 | met |
-| ss_cold | −0.45 | −0.531 | 1.013 | 0.85 | met |
-| ss_cold | +0.49 | +0.426 | 0.994 | 1.40 | met |
-| ss_cold | −0.49 | −0.572 | 1.019 | 0.94 | met |
+| tt | 0 | −0.086 | 0.639 | 0.05 | met |
+| tt | +0.45 | +0.372 | 0.709 | 0.02 | met |
+| tt | −0.45 | −0.544 | 0.763 | 0.13 | met |
+| tt | +0.49 | +0.413 | 0.716 | 0.03 | met |
+| tt | −0.49 | −0.585 | 0.766 | 0.13 | met |
+| ss_cold | 0 | −0.073 | 0.653 | 0.40 | met |
+| ss_cold | +0.45 | +0.386 | 0.850 | 0.29 | met |
+| ss_cold | −0.45 | −0.531 | 0.902 | 0.51 | met |
+| ss_cold | +0.49 | +0.426 | 0.860 | 0.28 | met |
+| ss_cold | −0.49 | −0.572 | 0.907 | 0.52 | met |
 
-The worst case settles at 1.02 ms (ss_cold, −0.49 mV), so the wake holds with A1's offset at its
+The worst case settles at 0.91 ms (ss_cold, −0.49 mV), so the wake holds with A1's offset at its
 measured 3σ.
 
-The same target runs the sign-off mismatch rows of dc and settle at ss_cold, where CI runs them
-at tt alone (`--samples 20` and `--samples 10`, every block's mismatch drawn).
+The same target runs the sign-off mismatch rows of dc and settle at ss_cold, and those of settle
+at ff_hot, where CI runs dc_rejection_mismatch and settle_mismatch at tt (`--samples 20` and
+`--samples 10`, every block's mismatch drawn). The settle runs also take the leakage rows
+(±0.9 nA from power-up) over the same samples.
 
-| bench, ss_cold | samples | row's figure, worst | spread | result | wall / CPU (s) |
+| bench, corner | samples | row's figure, worst | spread | result | wall / CPU (s) |
 |---|---|---|---|---|---|
-| dc | 20 | 0.141 mV move for ±0.9 nA (limit 20) | vout − vref at 0 nA −1.27 to +2.12 mV (σ 0.79 mV); vx − vref ±0.029 V (σ 0.015 V) | met | 982 / 1889 |
-| settle | 10 | 1.060 ms (limit 2) | \|vout − vref\| at 3 ms 0.18 to 1.93 mV | met | 417 / 786 |
+| dc, ss_cold | 20 | 0.109 mV move for ±0.9 nA (limit 20) | vout − vref at 0 nA −2.76 to +1.54 mV (σ 1.01 mV); vx − vref −0.024 to +0.018 V (σ 0.012 V) | met | 311 / 595 |
+| settle, ss_cold | 10 | 0.925 ms without leakage, 1.636 ms with +0.9 nA (limit 2) | 0.614 to 0.925 ms; 1.154 to 1.636 ms with +0.9 nA | met | 947 / 1785 |
+| settle, ff_hot | 10 | 0.659 ms without leakage, 1.237 ms with +0.9 nA (limit 2) | 0.377 to 0.659 ms; 1.205 to 1.237 ms with +0.9 nA | met | 852 / 1631 |
 
 ## DR2: full leakage under the tone at ss_cold
 
@@ -66,12 +70,12 @@ sign-off rows use). Command: `make dr2` (`signoff sim records/vitrim.toml functi
 
 | figure | ss_cold, 0.9 nA DC | ss_cold, 0.5 nA DC (crossings run) |
 |---|---|---|
-| transimpedance (GΩ) | 1.091 (every-corner row met) | 1.087 |
-| THD (%) | 0.136 | 0.077 |
-| vx − vref over the measured period (V) | −0.139 to −0.360 | −0.029 to −0.250 |
+| transimpedance (GΩ) | 1.087 (every-corner row met) | 1.087 |
+| THD (%) | 0.098 | see docs/crossings.md |
+| vx − vref over the measured period (V) | −0.139 to −0.360 | −0.029 to −0.250 (dc bench, 0 to 0.9 nA) |
 
 vx swings ±0.11 V about −0.25 V, well inside the ±0.6 V that A2 drives at 3.0 V, and the THD
-shows no clipping. The run takes 213 s of wall and CPU time. signoff exits with 1 because it also
+shows no clipping. The run takes 264 s of wall and CPU time. signoff exits with 1 because it also
 judges the typical-corner function row at ss_cold; that row holds at tt alone.
 
 ## DR3: DC shift under the tone, loop settled
@@ -86,13 +90,13 @@ Command: `make dr3` (`signoff sim records/vitrim.toml shift --corner C --samples
 
 | corner | shift, 130–180 ms (mV) | shift, 80–130 ms (mV) | vout − vref before the tone (mV) | transimpedance (GΩ) | THD (%) | result |
 |---|---|---|---|---|---|---|
-| tt | −0.057 | +0.202 | +0.096 | 0.994 | 0.028 | met |
-| ss_cold | +0.018 | +0.559 | +0.094 | 1.089 | 0.030 | met |
-| ff_hot | −0.127 | −0.040 | −0.460 | 0.901 | 0.025 | met |
+| tt | −0.059 | +0.116 | +0.067 | 0.994 | 0.032 | met |
+| ss_cold | −0.020 | +0.388 | +0.062 | 1.089 | 0.035 | met |
+| ff_hot | −0.091 | −0.039 | −0.462 | 0.901 | 0.028 | met |
 
-The settled shift is below 0.2 mV at every corner. The function bench's dc_shift_mv of 10 to
+The settled shift is below 0.1 mV at every corner. The function bench's dc_shift_mv of 10 to
 14 mV is the 10 Hz loop still settling from the wake, not rectification by R2. Each run takes
-about 120 s.
+430 to 480 s.
 
 ## DR11: recovery from 2 nA back to 0
 
@@ -105,14 +109,14 @@ records/vitrim.toml recovery|recovery_fast|recovery_fast_2ms --corner C --sample
 
 | corner | fast at the step | recovery (ms) | vout − vref at +1 ms (mV) | at +10 ms (mV) | at +50 ms (mV) | vx − vref at 2 nA (V) |
 |---|---|---|---|---|---|---|
-| tt | none | 107.2 | +1451 | +1547 | +258 | −0.503 |
-| tt | 1 ms | 12.2 | −9.2 | +11.3 | +1.1 | −0.503 |
-| ss_cold | none | 146.7 | +1177 | +1267 | +665 | −0.551 |
-| ss_cold | 1 ms | 69.2 | +1177 | +140 | +23.6 | −0.551 |
-| ss_cold | 2 ms | 2.2 | +1177 | +5.6 | +1.0 | −0.551 |
+| tt | none | 93.9 | +1451 | +1547 | +174 | −0.503 |
+| tt | 1 ms | 9.5 | −10.3 | +9.6 | +0.7 | −0.503 |
+| ss_cold | none | 126.3 | +1177 | +1267 | +492 | −0.551 |
+| ss_cold | 1 ms | 59.4 | +1177 | +130 | +16.3 | −0.551 |
+| ss_cold | 2 ms | 2.2 | +1177 | +5.4 | +0.7 | −0.551 |
 
-At 2 nA the loop holds vout within 0.14 mV of vref with vx at −0.50 to −0.55 V. When the leakage
+At 2 nA the loop holds vout within 0.1 mV of vref with vx at −0.50 to −0.55 V. When the leakage
 stops, vout runs to the rail and the pseudo-resistor slews C2 back. Without fast the recovery
-takes 107 ms at tt and 147 ms at ss_cold. A 1 ms fast window recovers tt in 12 ms, but at ss_cold
-vout is still at the rail when the window closes, and the 10 Hz loop then takes 69 ms. A 2 ms
-window recovers ss_cold in 2.2 ms. Each run takes about 120 s.
+takes 94 ms at tt and 126 ms at ss_cold. A 1 ms fast window recovers tt in 9.5 ms, but at ss_cold
+vout is still at the rail when the window closes, and the 10 Hz loop then takes 59 ms. A 2 ms
+window recovers ss_cold in 2.2 ms. Each run takes 510 to 550 s.
