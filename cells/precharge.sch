@@ -7,7 +7,7 @@ E {}
 T {precharge (DR5): while pre_h = 1, 1 MOhm (8 rppd units of 125 kOhm) || 2.3 pF cap_cmim between vo and iin through two hv transmission gates,
 and a damping branch TG3 + Rg 8 kOhm + Cg 20 pF from iin to vref (V4: A1 is not stable near unity noise gain, so with the electrode open
 the precharge capacitor alone brought its margin to 7 deg). Cg sets the noise gain (Cp + Cg + Cin)/Cp ~ 10, Rg turns Cg resistive
-above 1 MHz so the feedback factor gains phase (lead) at the crossover; with the Randles source (1 nF at iin) the branch is negligible.} 0 -560 0 0 0.3 0.3 {}
+above 1 MHz so the feedback factor gains phase at the crossover; with the Randles source (1 nF at iin) the branch is negligible.} 0 -560 0 0 0.3 0.3 {}
 T {TG1 on the vo side (A1 output, low impedance: its size is free); TG2 on the iin side is minimum size: charge kick into iin 0.4 fC (<= 5 fC),} 0 -470 0 0 0.2 0.2 {}
 T {off leakage into iin 0.04 pA at ff_hot (<= 1 pA). With both TGs open the R||C is held at vref by MCL, so vo is not loaded and the island has a DC path.} 0 -445 0 0 0.2 0.2 {}
 T {Cap top plate (c0, PLUS) on the iin side: bottom-plate parasitics land on nb/na, not on iin. rppd bodies to vss.} 0 -420 0 0 0.2 0.2 {}

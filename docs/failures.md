@@ -136,12 +136,12 @@ is compensated for the 1 nF of the electrode, had 6.8° of margin at 2.9 MHz (st
 tia_pre_open, tt, schematic; 38° had been estimated by hand). A series resistor on the iin side,
 swept from 0.1 to 10 MΩ at tt, could not serve both loads: at 10 MΩ the open input reached 57° but
 the pre-held loop with the Randles source fell from 115° to 16°, since the resistor turns the
-capacitor's lead into a lag against 1 nF; at 3 MΩ the two read 32° and 23°. A capacitor switched
+capacitor's phase advance into a lag against 1 nF; at 3 MΩ the two read 32° and 23°. A capacitor switched
 onto the precharge island alone gave 26° with 40 pF and 49° only with 150 pF, because the
 iin-side switch's resistance was in series with it. Fix: a separate damping branch from iin to
 vref while pre, a 1 µm transmission gate, Rg (rppd, about 5 kΩ, 8 kΩ with the gate) and Cg
 (4 × 5 pF cmim), with the precharge capacitor halved to 2.3 pF: the noise gain is about 10 and Rg
-gives the feedback factor a lead at the crossover. stb, schematic: 58.3°, 58.2°, 56.5° with the
+gives the feedback factor phase at the crossover. stb, extracted core: 58.3°, 58.2°, 56.5° with the
 input open and 72°, 69°, 76° with the Randles source (tt, ss_cold, ff_hot). A minimum-size gate
 in the branch (about 15 kΩ) gave 50° at tt.
 
