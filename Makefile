@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11
+.PHONY: all netlists rtl logic layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11
 
 all: netlists rtl layout venv
 
@@ -55,6 +55,20 @@ rtl: build/rtl/vitrim_wake.vvp
 build/rtl/vitrim_wake.vvp: rtl/vitrim_wake.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The wake controller's self-checking testbench and reset test in Icarus, compiled afresh each
+# time (well under a second), so a changed RTL file is never judged by an old build.
+LOGIC_TB := rtl/tb/vitrim_wake_check.sv rtl/tb/vitrim_wake_tb.sv
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/bench.vvp rtl/vitrim_wake.sv $(LOGIC_TB)
+	iverilog -g2012 -o build/logic/reset.vvp rtl/vitrim_wake.sv rtl/tb/vitrim_wake_reset_tb.sv
+	@vvp -n build/logic/bench.vvp > build/logic/bench.log 2>&1 || { cat build/logic/bench.log; exit 1; }
+	@vvp -n build/logic/reset.vvp > build/logic/reset.log 2>&1 || { cat build/logic/reset.log; exit 1; }
+	@cat build/logic/bench.log build/logic/reset.log
+	@if grep -q 'ERROR' build/logic/bench.log build/logic/reset.log; then echo "vvp reported an error"; exit 1; fi
+	@tail -n 1 build/logic/bench.log | grep -q '^failures = [0-9][0-9]*$$' || { echo "bench printed no failures line"; exit 1; }
+	@tail -n 1 build/logic/reset.log | grep -q '^unknown_outputs = [0-9][0-9]*$$' || { echo "reset test printed no unknown_outputs line"; exit 1; }
 
 # the whole circuit at the typical corner, with the wake controller acting
 typical: all
