@@ -77,7 +77,9 @@ project's rows beyond the specification's.
 | A1 open-loop gain (dB, own) | a1_gain | schematic | 121.8 | 122.5 | 118.0 | ≥ 100 | met |
 | rppd noise against √(4kTR) (own) | rppd_noise | schematic | 1.000 | 1.000 | 1.000 | 0.95–1.05 | met |
 | core current gain against 1/400 at 250 Hz (%, own) | gain (signoff/tcore.toml) | extracted | −0.011 | −0.009 | −0.018 | ±1 | met |
-| model agreement, linearity; logic bench, reset, flow | — | | | | | | not built yet |
+| wake controller against its model (mismatching cycles) | logic | RTL, Icarus | 0 | | | 0 | met |
+| wake controller outputs unknown after reset | logic | RTL, Icarus | 0 | | | 0 | met |
+| model agreement, linearity; flow | — | | | | | | not built yet |
 
 The same run prints more figures. The function bench's THD at 0.8 nApp is 0.17 % at tt, and vx
 spans −0.027 to −0.229 V about vref with 0.5 nA of DC. The TIA's margin with pre held and the
@@ -123,6 +125,27 @@ measures 104,648 µm² (tcore.area_um2 in the same run). docs/layout.md describe
 The wake controller `vitrim_wake` (rtl/vitrim_wake.sv, 32.768 kHz clock) raises en on
 en_req, waits for ok, then holds pre for 3 cycles (92 µs), fast for 52 cycles from the start of pre
 (1.59 ms) and raises ready after 66 (2.01 ms).
+
+The controller takes ok only while en is high, through two flops, so pre rises three edges after
+en at the earliest. Any edge that sees en_req low or the synchronised ok low ends the sequence, and it
+starts again from zero. Note that after a dip of en_req of one or two cycles the synchroniser
+still holds ok from before the dip, so pre and fast come on for two or one cycles, drop for one,
+and then the whole sequence runs again. Ready is never raised early.
+
+The testbench (rtl/tb, `make logic`, the signoff bench logic) runs the controller in Icarus beside
+a model of this sequence written in the testbench, at the default timing and at two short ones
+(pre, fast and ready at 2, 5 and 9 cycles, and at 1, 2 and 3) where the boundaries crowd together.
+It compares en, pre, fast and ready after every clock edge and every reset. The directed part
+puts each of reset, en_req low, ok low and ok glitches into every phase, held for 0 to 7 edges,
+with ok early, on time or 40 cycles late, and a fixed-seed random part of en_req, ok and resets
+follows. Inputs and reset move only between clock edges. A phase or a directed case that is never
+reached counts as a failure. The reset test asserts rst_n with en_req and ok unknown, at power-up
+and in idle, pre, fast, between fast and ready, and ready, and requires every output to be a known
+0 while reset is held and known for 12 edges after the release. In the signoff run of the logic
+bench (tt, once, about 2 CPU-seconds) the testbench ran 126,068 cycles and reached ready 283, 364
+and 384 times at the three timings with failures = 0, and the reset test made 660 output checks
+with unknown_outputs = 0. With the planted fault tests/faults/wake_fast_from_pre_end.patch (fast
+counted from the end of pre) applied to a copy, `make logic` gives failures = 2335.
 
 ## Using the repository
 

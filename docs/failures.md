@@ -330,3 +330,21 @@ extracted core, ±0.9 nA, with the damping branch of the precharge: 1.11 ms at t
 1.22 ms at ff_hot, at most 2.2 mV off 2 ms after en_req; 10 mismatch samples at ss_cold, +0.9 nA:
 at most 1.66 ms and 5.3 mV at 2 ms (1.58 ms with the 4.6 pF precharge and no damping branch). Without leakage tt settles in 0.64 ms
 and the order bench in 0.59 ms.
+
+## Wake controller testbench
+
+**Two Icarus 13 traps in the testbenches.** A `case` on a string compiled, but each comparison
+stopped with a VVP error while vvp still exited 0, so the reset test reported three phases as
+never reached and its figure was wrong. `$isunknown` on a concatenation of four known bits
+returned 1, so the count of outputs unknown before reset read 11 of 11 cases instead of 6. The
+phases are now an enum, the unknown test is a reduction XOR compared with x, and `make logic`
+fails when a log holds a VVP error.
+
+**Short en_req dip (open, RTL not changed).** The synchroniser takes ok & en but is not cleared
+when en_req falls. With en_req low at one edge during a running sequence, the next two edges see
+the old ok and set pre and fast, the third sees the 0 that en put in, and the sequence restarts
+one edge later (a short Icarus run at the default timing: pre and fast 1, 1, 0, then pre for 3
+edges). A two-cycle dip gives one such edge. Ready is never raised early, and the analog benches never
+dip en_req. Clearing ok_sync while en_req is low would remove the pulse without changing any
+count of the normal wake, but the analog benches were signed with this RTL, so the model in the
+testbench follows the RTL and the case stays listed here.
