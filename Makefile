@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11
+.PHONY: all netlists rtl layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11 flow
 
 all: netlists rtl layout venv
 
@@ -55,6 +55,10 @@ rtl: build/rtl/vitrim_wake.vvp
 build/rtl/vitrim_wake.vvp: rtl/vitrim_wake.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the wake controller through the stock OpenROAD flow (results in build/flow), then its figures
+flow:
+	flow/run.sh
 
 # the whole circuit at the typical corner, with the wake controller acting
 typical: all

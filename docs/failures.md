@@ -330,3 +330,21 @@ extracted core, ±0.9 nA, with the damping branch of the precharge: 1.11 ms at t
 1.22 ms at ff_hot, at most 2.2 mV off 2 ms after en_req; 10 mismatch samples at ss_cold, +0.9 nA:
 at most 1.66 ms and 5.3 mV at 2 ms (1.58 ms with the 4.6 pF precharge and no damping branch). Without leakage tt settles in 0.64 ms
 and the order bench in 0.59 ms.
+
+## Wake controller flow
+
+**The stock power grid did not fit the first floorplan.** With CORE_UTILIZATION 35 the core came
+out 51 µm wide, and pdn stopped with PDN-0185 (insufficient width of 51.36 µm for the TopMetal1
+straps, 40 µm of strap width at an offset of 13.6 µm). The platform's grid is kept, and the die is
+now fixed at 100 × 100 µm with a 65 µm core (DIE_AREA, CORE_AREA), 27 % used after routing.
+
+**The leakage of the fast scene read high with both corners loaded.** In one OpenROAD session with
+the slow and fast Liberty, the power of the fast scene gave 29.3 nW of leakage, against 26.1 nW
+with the fast Liberty alone; the slow scene gave the same 50.5 nW in both. The flow's leakage is
+now read in a session of its own for each Liberty (flow/leakage.tcl).
+
+**KLayout's DRC of the block fails the global density rules.** The platform's deck
+(sg13g2_minimal) reports 15 errors on the 100 µm die, all of them global density and coverage
+rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). These rules hold for the whole
+chip, whose fill is placed last, so vitrim.flow counts them apart (klayout_density) and leaves
+them out of the violations. Every other rule of the deck is counted.
