@@ -13,8 +13,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# small die: about 15 flops take 950 um2; the stock grid's TopMetal straps need a core
-# wider than 54 um (PDN-0185 at 51 um)
+# small die: 13 flops and their logic take about 950 um2, but the stock grid's TopMetal straps
+# need a core wider than 51 um (PDN-0185)
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.6

@@ -18,7 +18,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # en_req comes from a register of the chip's always-on logic on the same clock, ready goes
-# back to it; en, pre and fast go through the level shifters into the analog core
+# back to it; en, pre and fast go through the level shifters into the analog core. rst_n clears
+# the flops at once, and its release comes from the chip's reset synchroniser on clk, so its
+# recovery and removal are timed
 set_input_delay -max 5.0 -clock clk [get_ports {en_req rst_n}]
 set_input_delay -min 0.5 -clock clk [get_ports {en_req rst_n}]
 set_output_delay -max 5.0 -clock clk [get_ports {en pre fast ready}]
