@@ -77,7 +77,7 @@ project's rows beyond the specification's.
 | A1 open-loop gain (dB, own) | a1_gain | schematic | 121.8 | 122.5 | 118.0 | ≥ 100 | met |
 | rppd noise against √(4kTR) (own) | rppd_noise | schematic | 1.000 | 1.000 | 1.000 | 0.95–1.05 | met |
 | core current gain against 1/400 at 250 Hz (%, own) | gain (signoff/tcore.toml) | extracted | −0.011 | −0.009 | −0.018 | ±1 | met |
-| model agreement, linearity; logic bench, reset, flow | — | | | | | | not built yet |
+| model agreement, linearity; logic bench, reset | — | | | | | | not built yet |
 
 The same run prints more figures. The function bench's THD at 0.8 nApp is 0.17 % at tt, and vx
 spans −0.027 to −0.229 V about vref with 0.5 nA of DC. The TIA's margin with pre held and the
@@ -124,6 +124,23 @@ The wake controller `vitrim_wake` (rtl/vitrim_wake.sv, 32.768 kHz clock) raises 
 en_req, waits for ok, then holds pre for 3 cycles (92 µs), fast for 52 cycles from the start of pre
 (1.59 ms) and raises ready after 66 (2.01 ms).
 
+The controller goes through the stock OpenROAD flow of the ihp-sg13g2 platform by one script,
+`flow/run.sh` (`make flow`, results in build/flow). It synthesises the RTL, places and routes it
+on a 100 × 100 µm die (59 cells, 13 of them flops), runs the platform's KLayout DRC and then times
+the routed design with its extracted parasitics. The repair and the timing use the slow
+(1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty of the standard cells, which bound vddd, with a
+5 % derate (`set_timing_derate -early 0.95 -late 1.05` in flow/constraint.sdc). The derate is
+measured back from OpenSTA as the ratio of a register path's arrival with and without it. The
+bench `flow` (`signoff sim signoff/vitrim.toml flow --corner tt` on commit c12d626) printed
+0 violations (0 from the detailed router, 0 antenna nets, 0 from KLayout), a worst setup slack of
+99.64 ns at the slow corner (the 100 ns bound on the asynchronous ok; clocked paths have about
+30.5 µs), a worst hold slack of 0.128 ns at the fast corner and a derate of 5 %, so the four flow
+rows are met. KLayout's 15 errors of the global density and coverage rules are left out of the
+count, since they hold for the whole chip after fill. The controller's leakage from the fast
+Liberty alone is 26.1 nW (50.5 nW from the slow Liberty at 125 °C). It sits in the chip's
+always-on domain and is not part of the macro's power-down row. The fill cells have no decaps.
+Three runs took 66 to 79 CPU-seconds and 56 to 66 s of wall time on 2 cores.
+
 ## Using the repository
 
 Two commands do all the set-up on a fresh machine with the IHP SG13G2 kit under PDK_ROOT: each
@@ -140,7 +157,8 @@ CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and
 wall time and 120 CPU-minutes on 8 cores.
 
 The project needs these tools of the machine image: ngspice 45 with d_cosim and Icarus
-Verilog support, xschem, Icarus Verilog, and `signoff`, the sign-off command. `signoff run
+Verilog support, xschem, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME (OpenROAD,
+Yosys, KLayout) for the wake controller's flow, and `signoff`, the sign-off command. `signoff run
 signoff/vitrim.toml` judges every row of the specification; only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items, `signoff/pending`, which CI prints.
@@ -150,6 +168,7 @@ items, `signoff/pending`, which CI prints.
 | cells/ | leaf cells, xschem schematics |
 | spice/vitrim.spice | top level, hand-written SPICE |
 | rtl/ | wake controller, SystemVerilog |
+| flow/ | the wake controller's OpenROAD flow: configuration, constraints, driver script |
 | benches/ | ngspice decks (benches/include holds the shared bench fixtures) |
 | vitrim/ | Python: stability probe, trim, post scripts, measurements |
 | signoff/ | sign-off configuration, the locked limits, the open items |
