@@ -1,4 +1,4 @@
-# leakage and cell count of the routed design, with one corner's Liberty alone (a session with
+# leakage and cell count of the routed design, with one corner's Liberty alone (one run with
 # both corners read the fast scene's leakage 13 % high)
 
 set corner $::env(LEAKAGE_CORNER)

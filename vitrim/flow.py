@@ -113,7 +113,7 @@ def measure(reports, logs):
     fast = figures(read(logs / "leakage_fast.log"), ["leakage_nw", "cells"])
     slow = figures(read(logs / "leakage_slow.log"), ["leakage_nw", "cells"])
     if fast["cells"] != slow["cells"]:
-        raise FlowError(f"the two leakage sessions count {fast['cells']:g} and {slow['cells']:g} cells")
+        raise FlowError(f"the two leakage runs count {fast['cells']:g} and {slow['cells']:g} cells")
     return {
         "violations": route + antenna + klayout,
         "route_drc": route,

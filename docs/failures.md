@@ -338,10 +338,10 @@ out 51 µm wide, and pdn stopped with PDN-0185 (insufficient width of 51.36 µm 
 straps, 40 µm of strap width at an offset of 13.6 µm). The platform's grid is kept, and the die is
 now fixed at 100 × 100 µm with a 65 µm core (DIE_AREA, CORE_AREA), 27 % used after routing.
 
-**The leakage of the fast scene read high with both corners loaded.** In one OpenROAD session with
+**The leakage of the fast scene read high with both corners loaded.** In one OpenROAD run with
 the slow and fast Liberty, the power of the fast scene gave 29.3 nW of leakage, against 26.1 nW
 with the fast Liberty alone; the slow scene gave the same 50.5 nW in both. The flow's leakage is
-now read in a session of its own for each Liberty (flow/leakage.tcl).
+now read in a run of its own for each Liberty (flow/leakage.tcl).
 
 **KLayout's DRC of the block fails the global density rules.** The platform's deck
 (sg13g2_minimal) reports 15 errors on the 100 µm die, all of them global density and coverage
