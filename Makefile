@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl logic layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11
+.PHONY: all netlists rtl logic flow layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11
 
 all: netlists rtl layout venv
 
@@ -69,6 +69,10 @@ logic:
 	@if grep -q 'ERROR' build/logic/bench.log build/logic/reset.log; then echo "vvp reported an error"; exit 1; fi
 	@tail -n 1 build/logic/bench.log | grep -q '^failures = [0-9][0-9]*$$' || { echo "bench printed no failures line"; exit 1; }
 	@tail -n 1 build/logic/reset.log | grep -q '^unknown_outputs = [0-9][0-9]*$$' || { echo "reset test printed no unknown_outputs line"; exit 1; }
+
+# the wake controller through the stock OpenROAD flow (results in build/flow), then its figures
+flow:
+	flow/run.sh
 
 # the whole circuit at the typical corner, with the wake controller acting
 typical: all
