@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl logic flow layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11
+.PHONY: all netlists rtl logic flow layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11 trim-corners model-records datasheet
 
 all: netlists rtl layout venv
 
@@ -129,6 +129,24 @@ dr11: all
 	records/run.sh dr11 recovery_fast_2ms ss_cold --samples 0
 
 records: dr1 dr2 dr3 dr11
+
+# Outside CI. The production trim over 20 mismatch samples at ss_cold and at ff_hot (the locked
+# trim_yield row reads 20 at tt in CI); about 50 CPU-minutes. docs/records.md keeps the result.
+trim-corners: all
+	JOBS=4 records/run.sh trim trim ss_cold --samples 20
+	JOBS=4 records/run.sh trim trim ff_hot --samples 20
+
+# Outside CI. The model's long records at tt: the linearity against the input's amplitude and the
+# noise density from 0.1 Hz to 100 kHz, from one model bench run; docs/records.md keeps them.
+model-records: all
+	signoff sim signoff/vitrim.toml model --corner tt -j 1 --out build/model
+	@$(PYTHON) -m vitrim.model_run records build/model/spec/model/tt | tee build/model/records.md
+
+# The datasheet (docs/datasheet.md from docs/datasheet.in.md, and its plots docs/datasheet_*.png)
+# from the last `make signoff` run in build/signoff/vitrim; RUN names that run in the datasheet.
+RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD)
+datasheet: venv
+	$(PYTHON) -m vitrim.datasheet build/signoff/vitrim docs/datasheet.in.md docs "$(RUN)"
 
 clean:
 	rm -rf build

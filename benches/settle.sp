@@ -34,5 +34,10 @@ let t_pre_end_ms = (t_pre - 50u)*1000
 let t_fast_end_ms = (t_fast - 50u)*1000
 let err_2ms_mv = err_2ms*1000
 print t_settle_ms err_2ms_mv t_ok_us t_pre_end_ms t_fast_end_ms
+* the wake transient for the datasheet's plot (make datasheet)
+set wr_singlescale
+set wr_vecnames
+let vout_mv = (v(vout) - v(vref))*1000
+wrdata wake.txt vout_mv v(pre) v(fast) v(ok)
 .endc
 .end

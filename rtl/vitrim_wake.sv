@@ -30,9 +30,12 @@ module vitrim_wake #(
     logic [CountWidth-1:0] count;
     logic ok_seen;
 
-    // ok comes from the analog domain
+    // ok comes from the analog domain; the synchroniser empties while en_req is low, so a short
+    // dip of en_req leaves no old ok behind to restart pre and fast for an edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            ok_sync <= 2'b00;
+        end else if (!en_req) begin
             ok_sync <= 2'b00;
         end else begin
             ok_sync <= {ok_sync[0], ok & en};

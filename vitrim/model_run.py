@@ -104,8 +104,11 @@ def bench():
     values = figures(model)
 
     # the transistors: the whole macro at 250 Hz, default codes, at the corner
-    tz = trim.measure(header, netlist, folder, "model_tz", M.TZ_DEFAULT, M.FC_DEFAULT)["tz_mid"]
+    # (its sweep from 1 Hz to 5 kHz stays in tz_curve.txt for the datasheet)
+    transistors = trim.measure(header, netlist, folder, "model_tz", M.TZ_DEFAULT, M.FC_DEFAULT, sweep=True)
+    tz = transistors["tz_mid"]
     values["tz_gohm"] = tz / 1e9
+    values["fl_code17_transistors_hz"] = transistors["fl_hz"]
     values["tz_err_pct"] = 100.0 * abs(values["tz_model_gohm"] * 1e9 / tz - 1.0)
     (Path(folder) / "model.json").write_text(json.dumps({"bias": bias, "figures": values, "temp": temp}, indent=1))
     for name, value in values.items():

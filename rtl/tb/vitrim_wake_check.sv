@@ -39,7 +39,7 @@ module vitrim_wake_check #(
 
     // reference model
     // en is en_req one edge later. ok counts only while the macro is enabled, and reaches the
-    // sequence through two flops. The sequence runs while en_req and that ok are both high;
+    // sequence through two flops, which an edge with en_req low empties. The sequence runs while en_req and that ok are both high;
     // its age is the number of edges since the first one that saw both.
     logic model_en, ok_first, ok_second, running;
     logic model_pre, model_fast, model_ready;
@@ -66,8 +66,8 @@ module vitrim_wake_check #(
             end else begin
                 running = 1'b0;
             end
-            ok_second = ok_first;
-            ok_first = ok && model_en;
+            ok_second = en_req && ok_first;
+            ok_first = en_req && ok && model_en;
             model_en = en_req;
         end
         model_pre = running && age < PRE_CYCLES;

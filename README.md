@@ -127,10 +127,8 @@ en_req, waits for ok, then holds pre for 3 cycles (92 µs), fast for 52 cycles f
 (1.59 ms) and raises ready after 66 (2.01 ms).
 
 The controller takes ok only while en is high, through two flops, so pre rises three edges after
-en at the earliest. Any edge that sees en_req low or the synchronised ok low ends the sequence, and it
-starts again from zero. Note that after a dip of en_req of one or two cycles the synchroniser
-still holds ok from before the dip, so pre and fast come on for two or one cycles, drop for one,
-and then the whole sequence runs again. Ready is never raised early.
+en at the earliest. Any edge that sees en_req low or the synchronised ok low ends the sequence and
+empties the synchroniser, and the sequence starts again from zero. Ready is never raised early.
 
 The testbench (rtl/tb, `make logic`, the signoff bench logic) runs the controller in Icarus beside
 a model of this sequence written in the testbench, at the default timing and at two short ones

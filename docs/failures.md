@@ -340,14 +340,14 @@ returned 1, so the count of outputs unknown before reset read 11 of 11 cases ins
 phases are now an enum, the unknown test is a reduction XOR compared with x, and `make logic`
 fails when a log holds a VVP error.
 
-**Short en_req dip (open, RTL not changed).** The synchroniser takes ok & en but is not cleared
-when en_req falls. With en_req low at one edge during a running sequence, the next two edges see
-the old ok and set pre and fast, the third sees the 0 that en put in, and the sequence restarts
-one edge later (a short Icarus run at the default timing: pre and fast 1, 1, 0, then pre for 3
-edges). A two-cycle dip gives one such edge. Ready is never raised early, and the analog benches never
-dip en_req. Clearing ok_sync while en_req is low would remove the pulse without changing any
-count of the normal wake, but the analog benches were signed with this RTL, so the model in the
-testbench follows the RTL and the case stays listed here.
+**Short en_req dip (fixed).** The synchroniser took ok & en but was not cleared when en_req
+fell. With en_req low at one edge during a running sequence, the next two edges saw the old ok and
+set pre and fast, the third saw the 0 that en put in, and the sequence restarted one edge later (a
+short Icarus run at the default timing: pre and fast 1, 1, 0, then pre for 3 edges); a two-cycle
+dip gave one such edge. Ready was never raised early, and the analog benches never dip en_req. The
+synchroniser now empties at any edge that sees en_req low (rtl/vitrim_wake.sv), which changes no
+count of the normal wake, where en_req stays high; the testbench's model follows the same rule, and
+`make logic` gives failures = 0 and unknown_outputs = 0 with it.
 
 ## Wake controller flow
 
