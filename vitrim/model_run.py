@@ -105,7 +105,7 @@ def bench():
 
     # the transistors: the whole macro at 250 Hz, default codes, at the corner
     # (its sweep from 1 Hz to 5 kHz stays in tz_curve.txt for the datasheet)
-    transistors = trim.measure(header, netlist, folder, "model_tz", M.TZ_DEFAULT, M.FC_DEFAULT, sweep=True)
+    transistors = trim.measure(header, netlist, folder, "model_tz", M.TZ_DEFAULT, M.FC_DEFAULT, sweep=True, per_decade=20)
     tz = transistors["tz_mid"]
     values["tz_gohm"] = tz / 1e9
     values["fl_code17_transistors_hz"] = transistors["fl_hz"]

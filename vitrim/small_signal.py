@@ -2,7 +2,8 @@
 
     python3 -m vitrim.small_signal ac | noise | cutoff | dc
 
-ac and noise print what their decks print. cutoff runs its deck at fc codes 0, 1 and 255;
+ac and noise print what their decks print. cutoff runs its deck at fc codes 0 and 255 (the model
+bench gives every code between);
 dc runs its deck at 0 and +/-0.9 nA and prints the larger output move as shift_mv, at the deck's
 fc code or at the one a run sets as the parameter fccode.
 """
@@ -13,7 +14,7 @@ import sys
 from vitrim import ngspice, opstart, post
 
 DECKS = {name: ngspice.ROOT / "benches" / f"{name}.sp" for name in ("ac", "noise", "cutoff", "dc")}
-CUTOFF_CODES = {"fl_min_hz": 0, "fl_code1_hz": 1, "fl_max_hz": 255}
+CUTOFF_CODES = {"fl_min_hz": 0, "fl_max_hz": 255}
 DC_INPUTS = {"zero": "0", "pos": "0.9n", "neg": "-0.9n"}
 
 
@@ -40,14 +41,10 @@ def run(bench):
             print(f"{name} = {value:.6g}")
     elif bench == "cutoff":
         # Newton does not find one code's point from another's (the pseudo-resistor's gigaohm
-        # nodes), so one power-up serves codes 0 and 255 by changing the code part-way, and code 1
-        # gets its own; code 1 is printed at the nominal run only
+        # nodes), so one power-up serves codes 0 and 255 by changing the code part-way
         starts = dict(zip((0, 255), opstart.power_up(header, netlist, folder, "cutoff", deck, {"fccode": 0}, next_fccode=255)))
-        nominal = not os.environ.get("SIGNOFF_SEED")
         for name, code in CUTOFF_CODES.items():
-            if code not in starts and not nominal:
-                continue
-            output = opstart.simulate(header, netlist, folder, f"cutoff_{code}", deck, {"fccode": code}, start=starts.get(code))
+            output = opstart.simulate(header, netlist, folder, f"cutoff_{code}", deck, {"fccode": code}, start=starts[code])
             print(f"{name} = {figure(output, 'fl_hz'):.6g}")
     else:
         # the deck's fc code (17, the 10 Hz default) unless the run sets one (--at fccode=0,17)

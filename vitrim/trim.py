@@ -10,8 +10,9 @@ The model's laws (vitrim.model) give both codes:
     f_L at code 17 is F_LOW sqrt((Tz_mid/|Tz(F_LOW)|)^2 - 1);
   - the DAC: f_L = I_ctl/(2 pi C2 V_R) with I_ctl = I_u (1 + code), so f_L is proportional to
     1 + code, and the code for 10 Hz is the one whose f_L is nearest.
-Both codes are then applied to the transistors, which are brought up afresh at the new fc code
-(the pseudo-resistor's gigaohm nodes keep Newton from one code's operating point to another's),
+Both codes are then applied to the transistors, which run on at the new fc code for a millisecond
+from the tester's point (the pseudo-resistor's gigaohm nodes keep Newton from one code's operating
+point to another's, vitrim.opstart),
 and checked at the run's temperature and supply: |Tz| at 250 Hz and f_L, the low -3 dB edge from
 the peak as the cutoff bench finds it. A mismatch sample (SIGNOFF_SEED set) is checked also at
 the two corners of 0-70 C and 3.0-3.6 V that bound f_L and Tz (EXTREMES), and passes only if
@@ -84,9 +85,12 @@ def fl_error_pct(fl):
     return 100.0 * abs(fl / FL_TARGET - 1.0)
 
 
-def deck(tzcode, fccode, temp=None, sweep=False):
+def deck(tzcode, fccode, temp=None, sweep=False, per_decade=10):
     """The bench (without models or cells): |Tz| at 250 Hz and 10 Hz, and with sweep the low
-    -3 dB edge from the peak of a sweep from 1 Hz to 5 kHz, whose |Tz| it writes to tz_curve.txt."""
+    -3 dB edge from the peak of a sweep from 1 Hz to 5 kHz, whose |Tz| it writes to tz_curve.txt.
+    Ten points a decade put the edge within about 0.5 % (the passband's peak is flat to 0.2 %
+    between them, and the edge is interpolated between points 26 % apart); a sweep point costs
+    about as much as the operating point's Newton run over 40 points."""
     lines = [f"vitrim trim: transimpedance at tz code {tzcode}, fc code {fccode}"]
     if temp is not None:
         lines.append(f".temp {temp}")
@@ -96,7 +100,7 @@ def deck(tzcode, fccode, temp=None, sweep=False):
     for name, f in (("tz_mid", F_MID), ("tz_low", F_LOW)):
         lines += [f"ac lin 1 {f} {f}", f"let {name} = mag(v(vout) - v(vref))/1n", f"print {name}"]
     if sweep:
-        lines += ["ac dec 20 1 5k", "let zn = mag(v(vout) - v(vref))", "set wr_singlescale", "set wr_vecnames",
+        lines += [f"ac dec {per_decade} 1 5k", "let zn = mag(v(vout) - v(vref))", "set wr_singlescale", "set wr_vecnames",
                   "let tz_ohm = zn/1n", "wrdata tz_curve.txt tz_ohm", "meas ac zpk max zn",
                   "let zn = zn/zpk", "meas ac f_low when zn=0.70710678 rise=1", "let fl_hz = f_low", "print fl_hz"]
     lines += [".endc", ".end", ""]
@@ -110,10 +114,10 @@ def read(output, name, run):
     return float(match[1])
 
 
-def measure(header, netlist, folder, name, tzcode, fccode, temp=None, vdd=None, start=None, sweep=False):
+def measure(header, netlist, folder, name, tzcode, fccode, temp=None, vdd=None, start=None, sweep=False, per_decade=10):
     """{tz_mid, tz_low[, fl_hz]} of one run at the given codes, temperature and supply."""
     params = {"vdd": vdd} if vdd is not None else {}
-    output = opstart.simulate(header, netlist, folder, name, deck(tzcode, fccode, temp, sweep), params, start=start)
+    output = opstart.simulate(header, netlist, folder, name, deck(tzcode, fccode, temp, sweep, per_decade), params, start=start)
     found = {key: read(output, key, name) for key in ("tz_mid", "tz_low")}
     if sweep:
         found["fl_hz"] = read(output, "fl_hz", name)
@@ -134,11 +138,12 @@ def main():
 
     # the trimmed macro, brought up at its fc code, checked at the run's own conditions (and, for a
     # mismatch sample, at the two extremes)
-    # (at the default fc code the tester's operating point serves: a tz code Newton finds from it)
+    # (at the default fc code the tester's operating point serves: a tz code Newton finds from it;
+    # a new fc code runs on from it for a millisecond, as the power-up's code change does)
     if fc == FC_DEFAULT:
         trimmed = start
     else:
-        trimmed = opstart.power_up(header, netlist, folder, "trimmed", deck(tz, fc, TRIM_TEMP), {"vdd": TRIM_VDD})
+        trimmed = opstart.resume(header, netlist, folder, "trimmed", deck(tz, fc, TRIM_TEMP), {"vdd": TRIM_VDD}, start)
     checks = [(temp, vdd)] + (list(EXTREMES) if sample else [])
     results = []
     for n, (t, v) in enumerate(checks):
