@@ -89,3 +89,9 @@ def test_nodesets_until_take_the_last_point_at_or_before_that_time():
 def test_nodesets_need_a_transient():
     with pytest.raises(ngspice.SimulationError):
         opstart.nodesets(RAW.replace("\t0\ttime\ttime", "\t0\tfrequency\tfrequency"))
+
+
+def test_the_trim_finds_every_step_it_uses():
+    # the production trim runs on from the tester's point at a new fc code (opstart.resume)
+    from vitrim import opstart as o
+    assert callable(o.resume) and callable(o.power_up) and callable(o.simulate)

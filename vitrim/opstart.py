@@ -145,6 +145,33 @@ def power_up(header, netlist, folder, name, deck, params=None, next_fccode=None)
     return start, following
 
 
+def resume(header, netlist, folder, name, deck, params, start, span=NEXT_SPAN):
+    """Go on from a power-up run's point (start) with the bench's static circuit at new parameters
+    (a new fc code) for span, and return the file of .nodeset lines at its end.
+
+    The circuit starts from every node of start held as .ic, so its first point is the power-up's
+    last, and then runs with the deck's own static supplies and modes: the same as a power-up
+    that changes the code part-way (power_up with next_fccode), without its ramp and fast mode."""
+    folder = Path(folder)
+    title, circuit, _, extra = prepare(folder, name, deck, params)
+    held = Path(start).read_text().replace(".nodeset ", ".ic ")
+    raw = folder / f"{name}_resume.raw"
+    # the level shifters of the changed code bits flip at the start, which a 10 us step does not
+    # pass: it starts at the power-up's first retry
+    for first, step in SETTLE_STEPS[1:]:
+        run = (f"{heads(header, netlist, title)}{circuit}\n{extra}\n{held}.control\n"
+               f"tran {first} {span} {span - 5e-6} {step}\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
+        try:
+            ngspice.run(run, folder, f"{name}_resume")
+            break
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or (first, step) == SETTLE_STEPS[-1]:
+                raise
+    following = folder / f"{name}.ns"
+    following.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
+    return following
+
+
 def simulate(header, netlist, folder, name, deck, params=None, top=None, start=None):
     """Run deck (a bench without models) from an operating point; return the bench's output.
 
