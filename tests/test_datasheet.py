@@ -45,3 +45,8 @@ def test_every_row_of_the_limits_is_in_the_table():
     table = datasheet.rows_table({"upper_edge": {"tt": [2037.0]}})
     assert "| upper_edge |" in table and "| 2037 |" in table
     assert "| model_agreement |" in table and "| logic_reset |" in table
+
+
+def test_the_core_rows_join_the_table():
+    table = datasheet.rows_table({}, core_values={"current_gain": {"tt": [-0.011]}})
+    assert "| current_gain |" in table and "| -0.011 |" in table and "signoff/tcore.toml" in table

@@ -37,9 +37,9 @@ measured voltage coefficient) and A1's and A2's static transfer curves, solved f
 input current; the error is the largest distance from the best straight line over the output's
 peak-to-peak swing.
 
-Left out, each below 0.05 % of the passband at 250 Hz by the block figures: the buffer's gain (it
-sits inside A1's loop), the pad and wiring capacitance beside C_dl, A2's and R2's noise (R2's near
-f_L only), and the switches' off leakage.
+Left out: the buffer's gain, which only scales the Cf term inside A1's loop; the wiring
+capacitance at iin (40 fF beside the pad's 2 pF and C_dl's 1 nF); the switches' off leakage; and
+in the noise, A2's own (it reaches iin through the transconductor, 400 Ra) and R2's (near f_L only).
 """
 
 import re

@@ -125,7 +125,7 @@ def records(folder):
         raise M.ModelError(f"{folder} holds no model bench run")
     temp = json.loads(saved.read_text())["temp"]
     model = build(folder, log.read_text(), temp)
-    low, high = model.static.limits()
+    low, high = model.static.a1_out.min(), model.static.a1_out.max()
     lines = ["| input (nApp) | output (Vpp) | linearity error (% of swing) |", "|---|---|---|"]
     for amplitude in (0.1e-9, 0.2e-9, 0.4e-9, 0.8e-9, 1.2e-9, 1.6e-9, 2.0e-9, 2.4e-9, 2.8e-9, 3.2e-9):
         try:
@@ -133,7 +133,7 @@ def records(folder):
             swing = model.vout_static(-amplitude / 2) - model.vout_static(amplitude / 2)
             lines.append(f"| {amplitude * 1e9:.1f} | {swing:.3f} | {error:.4f} |")
         except M.ModelError:
-            lines.append(f"| {amplitude * 1e9:.1f} | beyond the static curves ({low:+.2f}..{high:+.2f} V) | — |")
+            lines.append(f"| {amplitude * 1e9:.1f} | past the static curves' sweep ({low:+.2f} to {high:+.2f} V at vout) | — |")
     lines += ["", "| f (Hz) | total (fA/√Hz) | Randles | MRb1, Rb1 | MRb2, Rb2 | Ra, attenuator | A1 | A3, A4 |",
               "|---|---|---|---|---|---|---|---|"]
     f = np.logspace(-1, 5, 13)

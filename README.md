@@ -40,20 +40,23 @@ suppression) and 4.3 (amplifiers).
 ## Results
 
 Every figure below comes from one `signoff run signoff/vitrim.toml` in a clean clone (the CI run
-of commit ee55c80). The macro's benches simulate the extracted netlist of the drawn core (tcore:
+of commit 9896299). The macro's benches simulate the extracted netlist of the drawn core (tcore:
 the divider, A3, A4 and the trim switches, capacitance extracted) with the schematic netlists of
 the other leaf cells through the hand-written top level, with the wake controller running in
 ngspice's d_cosim where the bench names it; the block benches (a1_gain, startup, rppd_noise) run
-one leaf cell's schematic. The netlist column says which. Corners: tt (3.3 V, 27 °C), ss_cold
+one leaf cell's schematic; the model bench runs the leaf cells and the core's sub-cells (divider,
+A3/A4 as ota_gm, trim switches) alone from their schematics, and the whole macro beside them. The netlist column says which. Corners: tt (3.3 V, 27 °C), ss_cold
 (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C). Rows marked (own) are the
 project's rows beyond the specification's.
 
 | row | bench | netlist | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
 | transimpedance at the default code (GΩ) | function | core extracted | 0.991 | 1.087 | 0.897 | 0.95–1.05 at tt, 0.80–1.25 | met |
-| transimpedance error after trim, 0–70 °C, 3.0–3.6 V (%) | trim | core extracted | ≤ 0.91 | ≤ 1.01 | ≤ 1.38 | ≤ 5 | met |
-| same, 20 mismatch samples at tt (%) | trim | core extracted | ≤ 0.79 | | | ≤ 5 | met (yield 20 of 20) |
+| transimpedance error after trim, 0–70 °C, 3.0–3.6 V (%) | trim | core extracted | ≤ 0.94 | ≤ 1.11 | ≤ 1.23 | ≤ 5 | met |
+| same, 20 mismatch samples at tt (%) | trim | core extracted | ≤ 0.88 | | | ≤ 5 | met; ≤ 1.35 at 0 °C/3.6 V and 70 °C/3.0 V (own) |
 | pre-trim transimpedance at 27 °C, 3.3 V (GΩ) | trim | core extracted | 0.996 | 1.095 | 0.895 | reported | σ/mean 0.23 % over 20 samples at tt |
+| low cutoff's distance from 10 Hz after trim, 0–70 °C, 3.0–3.6 V (%, own) | trim | core extracted | ≤ 4.1 | ≤ 5.2 | ≤ 6.5 | ≤ 10 | met; ≤ 9.93 over 20 samples at tt and the two extremes |
+| trim yield, both codes in spec over 0–70 °C, 3.0–3.6 V | trim | core extracted | 20 of 20 | | | reported | 20 samples at tt |
 | upper −3 dB edge (Hz) | ac | core extracted | 2037 | 1708 | 2441 | ≥ 1000 | met |
 | output move for ±0.9 nA DC (mV) | dc | core extracted | 0.054 | 0.016 | 0.082 | ≤ 20 | met; ≤ 0.124 over 20 samples at tt, ≤ 0.118 over 10 at ss_cold and ff_hot (own) |
 | low cutoff at code 0 (Hz) | cutoff | core extracted | 0.58 | 0.46 | 0.80 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
@@ -79,21 +82,73 @@ project's rows beyond the specification's.
 | core current gain against 1/400 at 250 Hz (%, own) | gain (signoff/tcore.toml) | extracted | −0.011 | −0.009 | −0.018 | ±1 | met |
 | wake controller against its model (mismatching cycles) | logic | RTL, Icarus | 0 | | | 0 | met |
 | wake controller outputs unknown after reset | logic | RTL, Icarus | 0 | | | 0 | met |
-| model agreement, linearity | — | | | | | | not built yet |
+| model transimpedance against the transistors at 250 Hz (%) | model | blocks; whole macro | 1.20 | 1.04 | 1.36 | ≤ 3 | met |
+| linearity error at 0.8 nApp, on the model (%) | model | blocks | 0.0005 | 0.0010 | 0.0004 | ≤ 1.1 (stretch) | met |
+| wake controller flow: violations; setup, hold slack (ns); derate (%) | flow | routed, slow and fast Liberty | 0; 99.62, 0.119; 5 | | | 0; ≥ 0, ≥ 0; ≥ 5 | met |
 
 The same run prints more figures. The function bench's THD at 0.8 nApp is 0.17 % at tt, and vx
 spans −0.027 to −0.229 V about vref with 0.5 nA of DC. The TIA's margin with pre held and the
 Randles source is 72°, 69° and 76°, and with the input open and pre low 75°, 76° and 73° (tt,
 ss_cold, ff_hot). The simulation's rppd resistors make
 thermal noise, so the noise figure counts them. Everything not yet met or built is listed in
-`signoff/pending`, among them R2's well leakage at 70 °C (review case V3), which no bench
-simulates yet.
+`signoff/pending`: R2's well leakage at 70 °C (review case V3), which no bench simulates yet, and
+the trimmed cutoff at ff_hot over mismatch (17 of 20 samples within 10 Hz ± 10 %, a run outside
+CI). The datasheet, docs/datasheet.md, gathers every row at each corner with its source, the
+trim, the wake, the model's curves and the layout.
 
 The design review's long runs outside CI are in docs/records.md (A1's offset forced to ±3σ, the
 full leakage under the tone, the settled DC shift, the recovery from 2 nA), the specification's
 crossings (slow and cold at both supplies, fast and hot at the low supply, passives against
 transistors) in docs/crossings.md, where every row is met. The review's cases and the run that
 shows each are in docs/design_review.md, the failures met in design in docs/failures.md.
+
+## Model
+
+vitrim/model.py is the macro as its equations (design basis, sections 3.2, 3.3 and 4.3):
+Req = M1·M2·Ra/k, with Ra from the trim segments and the switches' on-resistance, A3's and A4's
+finite gains in the transconductor, A2 and R2 in the integrator (f_L = g2/(2π C2), g2 = I_ctl/V_R,
+I_ctl = I_u (1 + code)), A1, Cf and the Randles source at iin, the noise of each resistor and
+amplifier referred to the input, and the static loop with each rppd segment at its own common mode
+for the linearity. Its parameters come from block runs that the bench `model` makes at the same
+corner through the sign-off netlists (benches/model): the bias cell's currents; the divider's
+segments and the trim switches at five common modes; A1 to A4 in place, each loaded as in the
+macro; A1's, A3's and A4's input noise; A1's and A2's static curves; the DAC with the integrator at
+codes 0, 17 and 255. The same run simulates the whole macro at 250 Hz. In the CI run the model
+reads 1.008, 1.102 and 0.915 GΩ against the transistors' 0.996, 1.091 and 0.903 GΩ (tt, ss_cold,
+ff_hot): 1.20, 1.04 and 1.36 % apart (model_agreement, ≤ 3 %). Its other figures beside the
+transistors' benches: noise 3.51, 3.44, 3.67 pA rms (noise bench 3.52, 3.45, 3.68); f_L at code 0
+0.57, 0.46, 0.76 Hz (cutoff bench 0.58, 0.46, 0.80) and at code 255 161, 126, 210 Hz (167, 129,
+221); upper edge 1937, 1618, 2331 Hz (ac bench 2037, 1708, 2441). Its linearity error at 0.8 nApp
+is below 0.001 % (model_linearity, stretch ≤ 1.1 %). A model bench run takes about 40 CPU-seconds a
+corner. `make model-records` runs the long records on the model at tt (the linearity against the
+input's amplitude up to the amplifiers' range, the noise density from 0.1 Hz to 100 kHz with its
+parts); docs/records.md keeps them.
+
+## Production trim
+
+vitrim/trim.py sets both codes from two tester measurements at 27 °C and 3.3 V with the default
+codes (tz 8, fc 17): |Tz| at 250 Hz, and |Tz| at 10 Hz. The tz code follows from the first by the
+law Ra = 548 kΩ + 11 kΩ (15 − tz), since Tz ∝ Ra. The second gives f_L at code 17 through the
+first-order lower edge, f_L = 10 Hz · √((Tz₂₅₀/Tz₁₀)² − 1), and the fc code is the one whose f_L,
+proportional to 1 + code (the DAC's law), is nearest 10 Hz. The transistors then run at both codes
+(from the tester's point, 1 ms on at the new fc code, vitrim.opstart.resume) and are checked at the
+run's temperature and supply: |Tz| at 250 Hz, and the low −3 dB edge from the peak of a sweep, as
+the cutoff bench finds it. A mismatch sample is checked also at 0 °C with 3.6 V and at 70 °C with
+3.0 V, the two corners of the range that bound f_L and Tz at tt, and counts toward the yield only
+if every check has Tz within 1 GΩ ± 5 % and f_L within 10 Hz ± 10 %.
+
+The cutoff's tolerance, 10 Hz ± 10 %, is the project's own (rows cutoff_trimmed and
+cutoff_trimmed_mismatch): a code step near code 17 is 5.6 %, so the nearest code lands within
+2.8 %; the two-point estimate reads 1–2 % below the edge found from the peak; and the trimmed edge
+moves by +4 %/−3 % over 0–70 °C and 3.0–3.6 V at tt (mostly with the supply). The CI run used
+nearly all of it: the worst of the 20 samples at tt reads 9.93 % (code 15, at 0 °C and 3.6 V), the
+nominal corners at most 4.1, 5.2 and 6.5 % (tt, ss_cold, ff_hot). The trimmed Tz error is at most
+0.94, 1.11 and 1.23 % over the range at the corners and 1.35 % over the samples; the yield is 20 of
+20. `make trim-corners` runs the same procedure over 20 samples at ss_cold and at ff_hot, outside
+CI (docs/records.md): 20 of 20 at ss_cold (worst cutoff 8.9 %, Tz 1.6 %), but 17 of 20 at ff_hot,
+where three samples end 10.2–12.2 % high at 0 °C and 3.6 V, since the cutoff there rises about
+5 % with the supply and 4 % from 70 °C to 0 °C. That miss is open in `signoff/pending`
+(trim_cutoff_ff_hot).
 
 ## Layout
 
@@ -147,20 +202,20 @@ counted from the end of pre) applied to a copy, `make logic` gives failures = 23
 
 The controller goes through the stock OpenROAD flow of the ihp-sg13g2 platform by one script,
 `flow/run.sh` (`make flow`, results in build/flow). It synthesises the RTL, places and routes it
-on a 100 × 100 µm die (59 cells, 13 of them flops), runs the platform's KLayout DRC and then times
+on a 100 × 100 µm die (58 cells, 13 of them flops), runs the platform's KLayout DRC and then times
 the routed design with its extracted parasitics. The repair and the timing use the slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty of the standard cells, which bound vddd, with a
 5 % derate (`set_timing_derate -early 0.95 -late 1.05` in flow/constraint.sdc). The derate is
-measured back from OpenSTA as the ratio of a register path's arrival with and without it. The
-bench `flow` (`signoff sim signoff/vitrim.toml flow --corner tt` on commit c12d626) printed
-0 violations (0 from the detailed router, 0 antenna nets, 0 from KLayout), a worst setup slack of
-99.64 ns at the slow corner (the 100 ns bound on the asynchronous ok; clocked paths have about
-30.5 µs), a worst hold slack of 0.128 ns at the fast corner and a derate of 5 %, so the four flow
-rows are met. KLayout's 15 errors of the global density and coverage rules are left out of the
-count, since they hold for the whole chip after fill. The controller's leakage from the fast
-Liberty alone is 26.1 nW (50.5 nW from the slow Liberty at 125 °C). It sits in the chip's
-always-on domain and is not part of the macro's power-down row. The fill cells have no decaps.
-Three runs took 66 to 79 CPU-seconds and 56 to 66 s of wall time on 2 cores.
+measured back from OpenSTA as the ratio of a register path's arrival with and without it. In the CI
+run of commit 9896299 the bench `flow` printed 0 violations (0 from the detailed router, 0 antenna
+nets, 0 from KLayout), a worst setup slack of 99.62 ns at the slow corner (the 100 ns bound on the
+asynchronous ok; clocked paths have about 30.5 µs), a worst hold slack of 0.119 ns at the fast
+corner and a derate of 5 %, so the four flow rows are met. KLayout's 15 errors of the global
+density and coverage rules are left out of the count, since they hold for the whole chip after
+fill. The controller's leakage from the fast Liberty alone is 25.1 nW (47.6 nW from the slow
+Liberty at 125 °C; the fast Liberty of the kit is at −40 °C, so the slow one bounds it). It sits in
+the chip's always-on domain and is not part of the macro's power-down row. The fill cells have no
+decaps. A flow run takes about 1 CPU-minute on 2 cores.
 
 ## Using the repository
 
@@ -174,8 +229,12 @@ make check       # the tests: unit tests of the measurement code, then signoff r
 ```
 
 CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
-`make check`. The CI run of commit ee55c80 in a clean clone with an empty HOME took 16 minutes of
-wall time and 120 CPU-minutes on 8 cores.
+`make check`. The CI run of commit 9896299 in a clean clone with an empty HOME took 17 minutes
+46 seconds of wall time and 128 CPU-minutes (7611 s user, 79 s system) on 8 cores.
+
+Outside CI: `make crossings` and `make records` (the review's long runs), `make trim-corners` (the
+trim over mismatch at the extreme corners), `make model-records` (the model's long records), and
+`make datasheet`, which writes docs/datasheet.md and its plots from the last `make signoff` run.
 
 The project needs these tools of the machine image: ngspice 45 with d_cosim and Icarus
 Verilog support, xschem, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME (OpenROAD,
@@ -191,9 +250,9 @@ items, `signoff/pending`, which CI prints.
 | rtl/ | wake controller, SystemVerilog |
 | flow/ | the wake controller's OpenROAD flow: configuration, constraints, driver script |
 | benches/ | ngspice decks (benches/include holds the shared bench fixtures) |
-| vitrim/ | Python: stability probe, trim, post scripts, measurements |
+| vitrim/ | Python: the model and its bench, the production trim, stability probe, post scripts, measurements, the flow's report reader, the datasheet generator |
 | signoff/ | sign-off configuration, the locked limits, the open items |
 | tests/ | unit tests, test cases and planted faults |
 | layout/ | the drawn core: Magic Tcl script and its helpers |
 | crossings/, records/ | long runs outside CI: the crossings of the specification's ranges, the review's cases |
-| docs/ | design review with the runs that show each case, failures met in design, layout, crossings, records |
+| docs/ | datasheet (generated, with its plots), design review with the runs that show each case, failures met in design, layout, crossings, records |

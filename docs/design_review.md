@@ -21,8 +21,8 @@ table, those of the long runs outside CI in docs/records.md and docs/crossings.m
 | DR6 | A 600 Hz fast cutoff could not finish acquiring the offset error in 0.8 ms. | major | A higher fast cutoff, with stability_tia_fast as its guard. (R1 below moved it again.) | settle, settle_mismatch and stability_tia_fast rows. |
 | DR7 | With vddd absent a cross-coupled shifter can power up enabled, and with vdd late the controller counts before the analog is alive. | major | Shifters preset low on a vdd ramp; the controller counts only after ok. | supply bench prints ipd_novddd_na (vdd ramp with vddd at 0); the order bench (vddd first, en requested, vdd late) holds pre until vdd is up and settles in time (order_pre_after_vdd and order_settle rows). |
 | DR8 | The divider's node capacitance adds a pole inside A3's and A4's loops. | minor | A3/A4 crossover near 100-300 kHz; the kit's rppd models carry their own capacitance. | stability_gm1 and stability_gm2 rows on the extracted core at every corner. |
-| DR9 | The cutoff row read "lowest non-zero code", which the plan did not measure. | minor | Code 0 (the always-on unit) is the lowest setting; f_L ≈ 0.55 Hz·(code + 1). | cutoff bench prints f_L at codes 0, 1 and 255. |
-| DR10 | The controller's leakage in power-down was in no budget, and d_cosim draws no current. | minor | The controller sits in the chip's always-on domain; its leakage is a figure of the flow. | open: the flow is not built yet. |
+| DR9 | The cutoff row read "lowest non-zero code", which the plan did not measure. | minor | Code 0 (the always-on unit) is the lowest setting; f_L ≈ 0.55 Hz·(code + 1). | cutoff bench prints f_L at codes 0 and 255 on the transistors; the model bench gives the law between them (f_L ∝ 1 + code, datasheet). |
+| DR10 | The controller's leakage in power-down was in no budget, and d_cosim draws no current. | minor | The controller sits in the chip's always-on domain; its leakage is a figure of the flow (FILL_CELLS without decaps). | bench flow (CI run of commit 9896299): 25.1 nW from the fast Liberty alone, 47.6 nW from the slow one at 125 °C (the kit's fast Liberty is at −40 °C, so the slow one bounds it). |
 | DR11 | Recovery from a DC input beyond range is slew-limited, seconds at code 0. | minor | The datasheet states it; fast may be asserted again. | `make dr11`: 2 nA of DC stepped back to 0, without fast and with fast for 1 ms and 2 ms (docs/records.md): 94 ms at tt and 126 ms at ss_cold without fast; 1 ms of fast recovers tt in 9.5 ms but ss_cold only in 59 ms, 2 ms of fast in 2.2 ms. The controller does not yet raise fast on recovery. |
 | DR12 | A settled transient per DC input would not fit the CI time. | minor | dc uses .op, whose log is checked. | dc bench: every .op must converge by Newton iteration alone, or the run fails. |
 

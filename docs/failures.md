@@ -366,3 +366,24 @@ now read in a run of its own for each Liberty (flow/leakage.tcl).
 rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). These rules hold for the whole
 chip, whose fill is placed last, so vitrim.flow counts them apart (klayout_density) and leaves
 them out of the violations. Every other rule of the deck is counted.
+
+## Production trim
+
+**The trimmed cutoff misses its tolerance at ff_hot over mismatch (open).** `make trim-corners`
+(commit 9896299) reads a yield of 20 of 20 at ss_cold but 17 of 20 at ff_hot: three samples end
+10.2–12.2 % above 10 Hz at 0 °C and 3.6 V, with Tz inside 1.45 %. At ff_hot the cutoff rises about
+5 % from 3.0 to 3.6 V and 4 % from 70 °C to 0 °C, on top of the code step (up to 2.8 %) and the
+two-point estimate's own error. The cause is the cutoff's dependence on the supply and on
+temperature at that corner (the DAC's mirrors and the pseudo-resistor's bias); the tolerance stays
+10 % and the case stays in signoff/pending (trim_cutoff_ff_hot). At tt the CI run's worst sample
+reads 9.93 %, so the margin there is small too.
+
+**A second power-up for each new fc code doubled the trim's cost.** The first two-code trim
+brought the macro up again at the trimmed fc code (Newton does not reach one code's point from
+another's): the trim bench took 2250 CPU-seconds in CI and the whole CI 164 CPU-minutes, over the
+150 allowed. The trim now runs on from the tester's point for 1 ms at the new code
+(vitrim.opstart.resume, which starts at the power-up's first retry step since the flipping code
+bits stop a 10 µs step), its check sweeps ten points a decade, and the cutoff bench no longer makes
+the code-1 run that no row read: the next CI run took 128 CPU-minutes. Looser tolerances in the
+power-up run (reltol 1e-3, abstol 1e-10) halved its time but stopped several benches with
+"timestep too small", so the power-up keeps the benches' own tolerances.

@@ -16,6 +16,8 @@ with ngspice on one thread a run; `JOBS` sets the parallel runs of one target's 
 | `make dr2` | function at ss_cold with 0.9 nA of DC | 264 | 264 |
 | `make dr3` | shift at tt, ss_cold and ff_hot | 1375 | 1351 |
 | `make dr11` | recovery and recovery_fast at tt and ss_cold, recovery_fast_2ms at ss_cold | 2627 | 2610 |
+| `make trim-corners` | trim over 20 samples, its six temperature and supply runs and the nominal, at ss_cold and at ff_hot (commit 9896299) | 567 | 2197 |
+| `make model-records` | model at tt, then the model's linearity sweep and noise table (commit 9896299) | 41 | 41 |
 
 ## DR1: A1's offset forced to ±3σ in the wake
 
@@ -120,3 +122,64 @@ stops, vout runs to the rail and the pseudo-resistor slews C2 back. Without fast
 takes 94 ms at tt and 126 ms at ss_cold. A 1 ms fast window recovers tt in 9.5 ms, but at ss_cold
 vout is still at the rail when the window closes, and the 10 Hz loop then takes 59 ms. A 2 ms
 window recovers ss_cold in 2.2 ms. Each run takes 510 to 550 s.
+
+
+## The production trim over mismatch at ss_cold and ff_hot
+
+`make trim-corners` runs the trim bench (vitrim.trim: the two tester measurements at 27 °C and
+3.3 V, both codes from the model's laws, the check on the transistors) at ss_cold and ff_hot over
+20 mismatch samples each, beside the six temperature and supply runs of each corner; CI runs the
+same at tt (the locked trim_yield row). A sample passes when Tz is within 1 GΩ ± 5 % and the low
+−3 dB edge within 10 Hz ± 10 % at its corner and at 0 °C with 3.6 V and 70 °C with 3.0 V.
+
+| corner | pre-trim Tz (GΩ), σ/mean | fc codes | Tz error after trim, worst (%) | cutoff error after trim, worst (%) | yield |
+|---|---|---|---|---|---|
+| tt (CI run of commit 9896299) | 0.996, 0.23 % | 15–19 | 1.35 | 9.93 | 20 of 20 |
+| ss_cold | 1.091–1.100, 0.24 % | 18–24 | 1.60 | 8.94 | 20 of 20 |
+| ff_hot | 0.892–0.899, 0.24 % | 11–15 | 1.45 | 12.15 | 17 of 20 |
+
+At ff_hot three samples miss the cutoff's tolerance (11.9, 12.2 and 10.2 %), each at 0 °C and
+3.6 V, with Tz well inside. From 27 °C and 3.3 V the two-point law expected 10.2–10.35 Hz at their
+codes; the checks read 10.20–10.27 Hz at 70 °C and 3.0 V, 10.72–10.79 Hz at 70 °C and 3.6 V and
+11.02–11.22 Hz at 0 °C and 3.6 V. At this corner the cutoff follows the supply by about +5 % from
+3.0 to 3.6 V and rises another 4 % from 70 °C to 0 °C, against +5 % and 2 % at tt, so with a
+code that lands a few per cent high the range no longer fits in ± 10 %. The trim is not recentred
+on these runs; the cause is the cutoff's dependence on the supply (the DAC's mirrors and the
+pseudo-resistor's bias), and the miss stays listed in signoff/pending (trim_cutoff_ff_hot).
+
+## The model's long records at tt
+
+`make model-records` (model bench at tt, then `python3 -m vitrim.model_run records`): the static
+linearity against the input's peak-to-peak amplitude, and the input-referred noise density with
+its parts (fc code 0). The static curves of A1 and A2 are swept over vref ± 1.4 V, so larger
+inputs are past what the model knows. The noise density above the upper edge (2 kHz) is referred
+through a transimpedance that has already fallen and is shown only for the spectrum's shape.
+
+| input (nApp) | output (Vpp) | linearity error (% of swing) |
+|---|---|---|
+| 0.1 | 0.100 | 0.0001 |
+| 0.2 | 0.200 | 0.0002 |
+| 0.4 | 0.400 | 0.0003 |
+| 0.8 | 0.800 | 0.0005 |
+| 1.2 | 1.200 | 0.0008 |
+| 1.6 | 1.600 | 0.0011 |
+| 2.0 | 2.001 | 0.0016 |
+| 2.4 | 2.401 | 0.0023 |
+| 2.8 | beyond the static curves (-inf..+1.18 V) | — |
+| 3.2 | beyond the static curves (-inf..+1.18 V) | — |
+
+| f (Hz) | total (fA/√Hz) | Randles | MRb1, Rb1 | MRb2, Rb2 | Ra, attenuator | A1 | A3, A4 |
+|---|---|---|---|---|---|---|---|
+| 0.1 | 594.8 | 40.7 | 41.7 | 4.2 | 2.6 | 474.4 | 353.9 |
+| 0.316 | 314.7 | 40.7 | 41.7 | 4.2 | 1.0 | 247.2 | 185.8 |
+| 1 | 172.3 | 40.7 | 41.7 | 4.2 | 0.7 | 129.1 | 98.0 |
+| 3.16 | 103.7 | 40.7 | 41.7 | 4.2 | 0.6 | 67.9 | 52.2 |
+| 10 | 75.0 | 40.7 | 41.7 | 4.2 | 0.6 | 37.3 | 28.6 |
+| 31.6 | 66.4 | 40.7 | 41.7 | 4.2 | 0.6 | 26.7 | 16.8 |
+| 100 | 68.9 | 40.8 | 41.7 | 4.2 | 0.6 | 34.5 | 11.5 |
+| 316 | 87.2 | 41.5 | 41.7 | 4.2 | 0.6 | 63.6 | 9.5 |
+| 1e+03 | 158.7 | 48.1 | 41.7 | 4.2 | 0.6 | 145.1 | 8.8 |
+| 3.16e+03 | 408.7 | 90.5 | 41.7 | 4.2 | 0.6 | 396.2 | 8.6 |
+| 1e+04 | 1217.9 | 258.5 | 41.7 | 4.2 | 0.6 | 1189.4 | 8.6 |
+| 3.16e+04 | 3729.2 | 794.4 | 41.7 | 4.2 | 0.6 | 3643.4 | 9.0 |
+| 1e+05 | 10213.3 | 2166.2 | 41.7 | 4.2 | 0.5 | 9980.9 | 12.6 |

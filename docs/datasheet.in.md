@@ -1,0 +1,140 @@
+# vitrim datasheet
+
+vitrim is a 1 GΩ transimpedance amplifier hard macro on IHP SG13G2 for electrochemical impedance
+spectroscopy biosensor chips. It turns the sub-nA AC current of one working electrode, from 1 Hz
+to 1 kHz, into a voltage, rejects up to ±0.9 nA of DC electrode leakage, and wakes from power-down
+in under 2 ms. The gigaohm is made by an active two-stage transconductor in the feedback path,
+Req = M1·M2·Ra/k = 20 · 20 · 625 kΩ · 4, so it rests on matched ratios of one rppd unit rather
+than on a giant resistor. The analog core is sg13_hv only, 3.0–3.6 V, 0–70 °C.
+
+Every figure here comes from {{run}}, unless its line names another run. Sources: "transistors"
+is the whole macro in ngspice with the drawn core (tcore: divider, A3, A4, trim switches) as its
+extracted netlist and the other leaf cells as schematics; "model" is vitrim.model with its
+parameters from block runs at the same corner (bench model); "RTL" is the wake controller in
+Icarus; "flow" is the stock OpenROAD flow of the wake controller. Corners: tt (3.3 V, 27 °C),
+ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C).
+
+## Pins and modes
+
+| pin | kind | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0–3.6 V, 0 | analog supply; vss is the substrate |
+| vddd | supply | 1.08–1.32 V | input side of the level shifters only |
+| vref | in | vdd/2 | mid-rail reference, low impedance |
+| iin | in | ≈ vref | working electrode, virtual ground |
+| vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
+| en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
+| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref |
+| fast | in, vddd | 0/1 | 1 = fast settle: f_L ≈ 1 kHz for any code |
+| ok | out, vddd | 0/1 | bias good |
+| tz[3:0] | in, vddd | static | Ra trim, 1.76 % a step, default 8 |
+| fc[7:0] | in, vddd | static | f_L ∝ code + 1 (about 0.58 Hz·(code + 1) at tt), default 17 |
+
+In the passband vout − vref = −Req·I_in. Below f_L the integrator (A2, C2, the pseudo-resistor R2
+set by the DAC) nulls any DC at vout; the upper edge is set by A1's gain-bandwidth with Cf and the
+electrode's double layer.
+
+## Wake
+
+The wake controller (rtl/vitrim_wake.sv, on the chip's 32.768 kHz clock and always-on vddd)
+raises en on en_req, waits for the bias-good flag ok through two flops, then holds pre for
+3 cycles (92 µs), fast for 52 cycles from the start of pre (1.59 ms), and raises ready after
+66 cycles (2.01 ms). Any edge that sees en_req or ok low restarts the sequence.
+
+![wake transient](datasheet_wake.png)
+
+The plot is the settle bench at tt (transistors, fc code 17, the controller in ngspice's d_cosim,
+vout clipped at ±60 mV to show the settling): vout is within 10 mV of vref 0.64 ms after enable
+(0.65 ms at ss_cold, 0.60 ms at ff_hot; at most 0.78 ms over 10 mismatch samples at tt). With
+±0.9 nA of DC electrode leakage flowing from power-up it settles in 1.11, 1.23 and 1.22 ms (tt,
+ss_cold, ff_hot; at most 1.64 ms over 10 samples at ss_cold with +0.9 nA), and with vddd up first
+and vdd late in 0.59–0.60 ms from the end of the vdd ramp.
+
+## Transimpedance and band
+
+![transimpedance against frequency](datasheet_tz.png)
+
+Solid lines: the transistors' |Tz| at the default codes (tz 8, fc 17) through the Randles source;
+dashed: the model at the same corner, its parameters from the block runs of the same bench run.
+At 250 Hz the model reads 1.008, 1.102 and 0.915 GΩ against the transistors' 0.996, 1.091 and
+0.903 GΩ (tt, ss_cold, ff_hot): 1.20, 1.04 and 1.36 % apart, within the specification's 3 %. The
+untrimmed transimpedance in the whole-circuit transient (function bench) is 0.991, 1.087 and
+0.897 GΩ. The upper −3 dB edge on the transistors (ac bench) is 2037, 1708 and 2441 Hz; the
+model puts it at 1937, 1618 and 2331 Hz, about 5 % low, since its A1 is the measured gain alone.
+The model's linearity error at 0.8 nApp is below 0.001 % at every corner: the rppd's voltage
+coefficient is a few ppm/V, and A1 and A2 stay on the flat part of their static curves (the
+transient function bench reads a THD of 0.17 % at tt, which includes the band edges and the
+simulator's own steps).
+
+![low cutoff against code](datasheet_fl.png)
+
+The model's cutoff g2/(2π C2) against the fc code, with I_ctl = I_u (1 + code) from the DAC
+block run and R2's conductance per unit of current from the integrator's: f_L ∝ 1 + code. On the
+transistors (cutoff bench) code 0 gives 0.58, 0.46 and 0.80 Hz and code 255 gives 167, 129 and
+221 Hz (tt, ss_cold, ff_hot); over 20 mismatch samples code 0 stays at or below 0.87 Hz at ff_hot
+and code 255 at or above 109 Hz at ss_cold. The model's own edges at codes 0 and 255 are 0.57 and
+161 Hz at tt (0.46 and 126 at ss_cold, 0.76 and 210 at ff_hot).
+
+## Noise
+
+![input noise density](datasheet_noise.png)
+
+The model's input-referred noise density at tt, lowest cutoff code, with its parts: the Randles
+cell's own (4kT Re Y_s), the transconductor's output resistors MRb1 and Rb1 (41 fA/√Hz, the floor
+of the technique), A1's voltage noise against the electrode's admittance (which rises with
+frequency through C_dl), and A3 and A4. Integrated from 1 Hz to 1 kHz the model gives 3.51, 3.44
+and 3.67 pA rms, and the transistors' .noise estimate (noise bench) 3.52, 3.45 and 3.68 pA rms
+(tt, ss_cold, ff_hot), against the specification's 30 pA. The macro is clocked only by its wake
+controller, which is idle in operation; ngspice has no periodic noise analysis, so the figure is a
+.noise estimate.
+
+## Production trim
+
+A tester measures, at 27 °C and 3.3 V with the default codes (tz 8, fc 17), |Tz| at 250 Hz and
+|Tz| at 10 Hz. vitrim.trim then sets the tz code by the law Ra = 548 kΩ + 11 kΩ (15 − tz) (Tz ∝ Ra),
+finds f_L at code 17 from the two points by the first-order lower edge,
+f_L = 10 Hz · √((Tz₂₅₀/Tz₁₀)² − 1), and sets the fc code whose f_L, proportional to 1 + code, is
+nearest 10 Hz. The transistors then run at both codes and are checked at the row's temperature
+and supply: |Tz| at 250 Hz against 1 GΩ ± 5 % (the specification's) and the low −3 dB edge
+against 10 Hz ± 10 % (the project's tolerance: half a code step near code 17 is 2.8 %, the
+two-point estimate reads 1–2 % below the edge found from the peak, and the edge moves about
++4 %/−3 % over 0–70 °C and 3.0–3.6 V at tt).
+
+In the CI run, pre-trim Tz at 27 °C is 0.996, 1.095 and 0.895 GΩ (tt, ss_cold, ff_hot) with
+σ/mean 0.23 % over 20 mismatch samples at tt. After trim the Tz error is at most 0.94, 1.11 and
+1.23 % over 0, 27, 70 °C and 3.0, 3.6 V, and the cutoff's at most 4.1, 5.2 and 6.5 %. Over the 20
+samples at tt, each checked at 27 °C and 3.3 V and at the two corners of the range that bound it
+(0 °C with 3.6 V, 70 °C with 3.0 V), the worst Tz error is 1.35 % and the worst cutoff error
+9.93 % (one sample at code 15, at 0 °C and 3.6 V): the yield is 20 of 20. Outside CI, `make trim-corners` (docs/records.md) gives 20 of 20 at ss_cold (worst cutoff error
+8.9 %, Tz 1.6 %) and 17 of 20 at ff_hot: there three samples end 10.2–12.2 % high at 0 °C and
+3.6 V, since the cutoff at that corner rises about 5 % with the supply and 4 % from 70 °C to 0 °C.
+That miss is open.
+
+## Wake controller: logic and flow
+
+The controller's self-checking testbench (rtl/tb) runs it in Icarus beside a model of its
+sequence written in the testbench, at the default timing and two short ones, with directed and
+fixed-seed random en_req, ok and reset: 126,068 cycles, failures = 0. The reset test asserts rst_n
+in every phase with unknown inputs: 660 output checks, unknown_outputs = 0. Through the kit's stock
+OpenROAD flow (flow/run.sh; slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5 % derate) it
+routes on a 100 × 100 µm die in 58 cells with 0 violations, a worst setup slack of 99.62 ns at the
+slow corner (the 100 ns bound on the asynchronous ok), a worst hold slack of 0.119 ns at the fast
+corner, and a leakage of 25.1 nW from the fast Liberty (47.6 nW from the slow one at 125 °C). It
+lives in the chip's always-on domain, outside the macro's power-down figure.
+
+## Layout
+
+The core (divider, A3, A4, trim switches) is drawn by one Magic Tcl script with its matched rppd
+units interleaved about a common centre, dummies at both ends and a guard ring; it passes DRC, LVS
+and extraction in `signoff run signoff/tcore.toml`. The core measures 104,648 µm².
+
+![tcore layout](tcore_layout.png)
+
+## Every row
+
+Each row of signoff/vitrim.limits.toml (the specification's, locked) and of signoff/vitrim.toml
+(the project's own), with its figure at each corner: one value, or the least and greatest over
+the row's temperatures, supplies or mismatch samples. Rows judged at one corner leave the others
+empty. The source column says what was simulated.
+
+{{rows}}
