@@ -95,3 +95,25 @@ def test_the_trim_finds_every_step_it_uses():
     # the production trim runs on from the tester's point at a new fc code (opstart.resume)
     from vitrim import opstart as o
     assert callable(o.resume) and callable(o.power_up) and callable(o.simulate)
+
+
+def test_stepped_runs_retry_only_on_a_too_small_timestep(monkeypatch, tmp_path):
+    from vitrim import ngspice, opstart as o
+    tried = []
+
+    def fake(deck, folder, name):
+        tried.append(deck)
+        if deck != "1u 1u":
+            raise ngspice.SimulationError("ngspice run x failed (Timestep too small)")
+        return "ok"
+
+    monkeypatch.setattr(ngspice, "run", fake)
+    assert o.run_stepped(tmp_path, "x", lambda first, step: f"{first} {step}") == "ok"
+    assert tried == ["1u 10u", "1u 2u", "1u 1u"]
+
+    def other(deck, folder, name):
+        raise ngspice.SimulationError("ngspice run x failed (no such vector)")
+
+    monkeypatch.setattr(ngspice, "run", other)
+    with pytest.raises(ngspice.SimulationError):
+        o.run_stepped(tmp_path, "x", lambda first, step: f"{first} {step}")

@@ -103,6 +103,19 @@ def prepare(folder, name, deck, params=None, top=None):
     return title, circuit, control, extra
 
 
+def run_stepped(folder, name, deck_at, steps=SETTLE_STEPS):
+    """Run the transient deck_at(first, largest step) with each (first, largest) step in turn until
+    one passes. The kit's MOS models stop a run with "timestep too small" where level shifters flip
+    (the end of fast mode, a changed code); a smaller largest step passes there. Any other error,
+    or the last try's, is raised."""
+    for first, step in steps:
+        try:
+            return ngspice.run(deck_at(first, step), folder, name)
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or (first, step) == steps[-1]:
+                raise
+
+
 def power_up(header, netlist, folder, name, deck, params=None, next_fccode=None):
     """Run the power-up transient of a bench and return the file of .nodeset lines it gives.
 
@@ -122,18 +135,10 @@ def power_up(header, netlist, folder, name, deck, params=None, next_fccode=None)
                    + circuit.replace("benches/include/codes.sp", "benches/include/codes_next.sp"))
         end = SETTLE_END + NEXT_SPAN
     raw = folder / f"{name}_settle.raw"
-    # the power-up run only finds a starting point, which Newton then checks; when the kit's
-    # MOS models stop it with "timestep too small" (seen at the end of fast mode, where the
-    # level shifters flip), it is run again with a smaller largest step, which passes there
-    for first, step in SETTLE_STEPS:
-        settle = (f"{heads(header, netlist, title)}{circuit}\n{extra}\n.control\n"
-                  f"tran {first} {end} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
-        try:
-            ngspice.run(settle, folder, f"{name}_settle")
-            break
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or (first, step) == SETTLE_STEPS[-1]:
-                raise
+    # the power-up run only finds a starting point, which Newton then checks
+    run_stepped(folder, f"{name}_settle", lambda first, step: (
+        f"{heads(header, netlist, title)}{circuit}\n{extra}\n.control\n"
+        f"tran {first} {end} {SETTLE_END - 5e-6} {step} uic\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n"))
     text = raw.read_text() if raw.is_file() else ""
     start = folder / f"{name}.ns"
     if next_fccode is None:
@@ -158,15 +163,10 @@ def resume(header, netlist, folder, name, deck, params, start, span=NEXT_SPAN):
     raw = folder / f"{name}_resume.raw"
     # the level shifters of the changed code bits flip at the start, which a 10 us step does not
     # pass: it starts at the power-up's first retry
-    for first, step in SETTLE_STEPS[1:]:
-        run = (f"{heads(header, netlist, title)}{circuit}\n{extra}\n{held}.control\n"
-               f"tran {first} {span} {span - 5e-6} {step}\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
-        try:
-            ngspice.run(run, folder, f"{name}_resume")
-            break
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or (first, step) == SETTLE_STEPS[-1]:
-                raise
+    run_stepped(folder, f"{name}_resume", lambda first, step: (
+        f"{heads(header, netlist, title)}{circuit}\n{extra}\n{held}.control\n"
+        f"tran {first} {span} {span - 5e-6} {step}\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n"),
+        SETTLE_STEPS[1:])
     following = folder / f"{name}.ns"
     following.write_text(nodesets(raw.read_text() if raw.is_file() else ""))
     return following
