@@ -136,7 +136,7 @@ def main():
     fl_default = cutoff_from_two_points(tester["tz_mid"], tester["tz_low"])
     fc = fc_code(fl_default)
 
-    # the trimmed macro, brought up at its fc code, checked at the run's own conditions (and, for a
+    # the trimmed macro at both codes, checked at the run's own conditions (and, for a
     # mismatch sample, at the two extremes)
     # (at the default fc code the tester's operating point serves: a tz code Newton finds from it;
     # a new fc code runs on from it for a millisecond, as the power-up's code change does)

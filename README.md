@@ -230,7 +230,9 @@ make check       # the tests: unit tests of the measurement code, then signoff r
 
 CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
 `make check`. The CI run of commit 9896299 in a clean clone with an empty HOME took 17 minutes
-46 seconds of wall time and 128 CPU-minutes (7611 s user, 79 s system) on 8 cores.
+46 seconds of wall time and 128 CPU-minutes (7611 s user, 79 s system) on 8 cores; the run of
+commit 95a1724 (the same benches, with the retry loop shared and the datasheet's plots tidied) took
+17 minutes 20 seconds and 126 CPU-minutes, and gave the same figures in every row.
 
 Outside CI: `make crossings` and `make records` (the review's long runs), `make trim-corners` (the
 trim over mismatch at the extreme corners), `make model-records` (the model's long records), and
