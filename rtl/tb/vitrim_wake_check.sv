@@ -139,6 +139,12 @@ module vitrim_wake_check #(
         #(Period * (0.1 + 0.8 * pick(1000) / 1000.0));
     endtask
 
+    // a change held for hold edges, or for part of one cycle when hold is 0
+    task automatic hold_for(input int hold);
+        if (hold == 0) within_cycle();
+        else repeat (hold) mid_cycle();
+    endtask
+
     function automatic real left_before(real fraction);
         real left = cycle_start + fraction * Period - $realtime;
         return left > 0.0 ? left : 0.0;
@@ -222,20 +228,17 @@ module vitrim_wake_check #(
         case (kind)
             Reset: begin
                 rst_n = 1'b0;
-                if (hold == 0) within_cycle();
-                else repeat (hold) mid_cycle();
+                hold_for(hold);
                 rst_n = 1'b1;
             end
             EnDrop: begin
                 en_req = 1'b0;
-                if (hold == 0) within_cycle();
-                else repeat (hold) mid_cycle();
+                hold_for(hold);
                 en_req = 1'b1;
             end
             OkDrop: begin
                 ok = 1'b0;
-                if (hold == 0) within_cycle();
-                else repeat (hold) mid_cycle();
+                hold_for(hold);
                 ok = 1'b1;
             end
             OkGlitch: begin
