@@ -34,20 +34,22 @@ build/schematic/%.spice: cells/%.sch
 # the drawn core's netlist takes in its leaf cells and their symbols
 build/schematic/tcore.spice: cells/divider.sch cells/ota_gm.sch cells/trim_sw.sch $(wildcard cells/*.sym)
 
-# the drawn core: Magic draws it, then EXTBlock goes over the rppd resistors, which Magic leaves out
-layout: build/layout/tcore.gds
+# the drawn blocks, one Magic Tcl script each (layout/draw.tcl holds their shared procedures);
+# Magic draws the block, then EXTBlock goes over any rppd resistors, which Magic leaves out
+BLOCKS := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/tcore.gds: layout/tcore.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
-	@rm -f $(@D)/tcore_magic.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tcore.tcl < /dev/null > $(@D)/magic.log 2>&1
-	@test -s $(@D)/tcore_magic.gds || { echo "Magic wrote no GDS; see $(@D)/magic.log"; exit 1; }
-	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/tcore_magic.gds $@ tcore
+	@rm -f $(@D)/$*_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(@D)/$*_magic.log 2>&1
+	@test -s $(@D)/$*_magic.gds || { echo "Magic wrote no GDS; see $(@D)/$*_magic.log"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/$*_magic.gds $@ $*
 
-# the layout picture in docs/ (committed), from the GDS
-layout-plot: docs/tcore_layout.png
+# the layout pictures in docs/ (committed), from the GDS
+layout-plot: $(BLOCKS:%=docs/%_layout.png)
 
-docs/tcore_layout.png: build/layout/tcore.gds layout/plot.py
+docs/%_layout.png: build/layout/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
 
 rtl: build/rtl/vitrim_wake.vvp

@@ -1,5 +1,7 @@
 """Add EXTBlock (111/0) over the rppd resistors of a GDS, which Magic leaves out.
 
+A block with no rppd resistor is written unchanged.
+
 The block is the pSD that Magic draws around the resistors, which already encloses their poly,
 heads included, by 0.18 um (Rppd.d) and is merged across the gaps of an array.
 """
@@ -15,7 +17,7 @@ def add_extblock(layout, cell):
     flat = lambda layer: db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
     resistors = flat(POLY).interacting(flat(RESISTOR))
     if resistors.is_empty():
-        raise SystemExit("no rppd resistor found")
+        return
     cell.shapes(layout.layer(*EXTBLOCK)).insert(flat(PSD).merged().interacting(resistors))
 
 

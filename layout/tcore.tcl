@@ -4,79 +4,13 @@
 drc off
 set build [file normalize build/layout]
 file mkdir $build
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# cuts from metal lo up to metal hi at (x, y), each metal with a 0.4 um pad; a cut landing on a
-# narrow device strip or gate bar is drawn without the metal1 pad
-proc stack {x y lo hi {landing pad}} {
-    for {set n $lo} {$n <= $hi} {incr n} {
-        if {$n > $lo || $landing eq "pad"} {square m$n $x $y 0.2}
-        if {$n < $hi} {square via$n $x $y 0.1}
-    }
-}
-
-# an instance of a generated cell, centred on (x, y)
-proc place {def name x y {orient 0}} {
-    box 0 0 0 0
-    getcell $def $orient
-    identify $name
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
-    select clear
-}
-
-proc hline {layer x1 x2 y {w 0.3}} {rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2}] [expr {max($x1, $x2)}] [expr {$y + $w / 2}]}
-proc vline {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]}
-
-# tap ring: diffusion 0.6 wide, a row of contacts, metal1 over it
-proc ring {x1 y1 x2 y2 diff cont} {
-    foreach {layer half} [list $diff 0.3 $cont 0.1 m1 0.3] {
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-    }
-}
-
-# a terminal to its metal3 track: via1 on the device, a minimum metal2 stub, via2 on the track
-proc up {x y track} {
-    square via1 $x $y 0.1
-    vline m2 $x [expr {min($y, $track) - 0.15}] [expr {max($y, $track) + 0.15}] 0.2
-    square via2 $x $track 0.1
-}
-proc track {x1 x2 y} {hline m3 [expr {min($x1, $x2) - 0.15}] [expr {max($x1, $x2) + 0.15}] $y}
-
-# a metal1 pad on a gate contact (whose metal alone is too small for a via), beyond the contact
-# row at y edge; returns where its via goes
-proc gate {x edge dir} {
-    rect m1 [expr {$x - 0.25}] $edge [expr {$x + 0.25}] [expr {$edge + 0.3 * $dir}]
-    return [expr {$edge + 0.15 * $dir}]
-}
-
-# a terminal down (or up) to a tap ring: via1 on the device, a metal2 stub, via1 on the ring
-proc drop {x y ring} {
-    square via1 $x $y 0.1
-    vline m2 $x [expr {min($y, $ring) - 0.15}] [expr {max($y, $ring) + 0.15}] 0.2
-    square via1 $x $ring 0.1
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # ---- ota_gm (A3, A4), drawn once ----
 # Rows from the top: PMOS on vdd (bias, tail source, output source, power-down switches), the
 # input pair in its own well on tail, the NMOS mirror, the second stage and power-down NMOS,
 # Rz. Cc stands on the left beside the output trunk. Local origin: the first pair unit.
 load ota
-proc mos {type name x y args} {
-    place [magic::gencell_makecell sg13g2::$type {*}$args viasrc 0 viadrn 0 viagate 0] $name $x $y
-}
 
 # input pair: 16 units of 35/6, M1 (A) and M2 (B) interdigitated about the centre
 set pattern ABBAABBAABBAABBA
@@ -207,12 +141,6 @@ stack 2.26 -51.5 1 3
 # Gates go up to the row's tz and tb tracks, sources and drains down to its t tracks; the t
 # tracks reach the tap trunks on the left (t0 rightmost).
 load trim
-# a terminal strip of a small device, carried out sideways to a pad that takes a via
-proc jog {x y dir} {
-    rect m1 [expr {$x - 0.1 * $dir}] [expr {$y - 0.1}] [expr {$x + 0.7 * $dir}] [expr {$y + 0.1}]
-    square m1 [expr {$x + 0.7 * $dir}] $y 0.2
-    return [expr {$x + 0.7 * $dir}]
-}
 for {set i 0} {$i < 4} {incr i} {
     set y [expr {14.0 * $i}]
     set lo [expr {$y - 3.6}]
@@ -428,11 +356,6 @@ for {set col 0} {$col <= $last} {incr col} {
 ring $ring_x1 $ring_y(bottom) $ring_x2 $ring_y(top) psd psc
 
 # ---- the core: the array, the trim switches at its n3 end, A3 above A4 ----
-proc put {cell name x y} {
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-    select clear
-}
 proc end_y {net} {return [lindex [dict get $::ends $net] 0 1]}
 set trim_x 150.0
 set trim_y -12.0
@@ -513,10 +436,6 @@ flatten tcore
 load tcore
 select top cell
 erase labels
-proc pin {text layer x y} {
-    box $x $y $x $y
-    label $text FreeSans 0.3 0 0 0 c $layer
-}
 foreach net {iin vx vout va n4 n3} {
     lassign [lindex [dict get $ends $net] 0] x y
     pin $net metal2 $x $y
