@@ -46,19 +46,20 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l18 lab=en_h}
 C {lab_pin.sym} 1220 -370 0 1 {name=l19 lab=enb}
 C {lab_pin.sym} 1220 -400 0 1 {name=l20 lab=vdd}
 T {local inverter en_h -> enb; minimum size} 1250 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=3.6u w=700u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=5u w=800u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} -20 -100 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 20 -70 0 1 {name=l23 lab=d1}
-C {lab_pin.sym} 20 -100 0 1 {name=l24 lab=vdd}
-T {input (-): 2520 um2 for sigma(Vos) (4.5 mV um, pair 0.127 mV);
-W/L = 194 keeps 4 uA in weak inversion (gm/id ~ 24); 1/f corner ~ 3 kHz} 50 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=3.6u w=700u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -100 0 1 {name=l24 lab=tail}
+T {input (-): 4000 um2, L = 5 u for sigma(Vos) (4.5 mV um, pair 0.10 mV; the kit's 3 nm of L
+mismatch adds 0.04 mV, falling as 1/L); W/L = 160 keeps 4 uA in weak inversion (gm/id ~ 21).
+Well on its source (tail): no gate-to-well capacitance from iin to vdd (design review W1)} 50 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=5u w=800u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 280 -100 0 0 {name=l26 lab=inp}
 C {lab_pin.sym} 320 -70 0 1 {name=l27 lab=o1}
-C {lab_pin.sym} 320 -100 0 1 {name=l28 lab=vdd}
-T {input (+): matched to M1} 350 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -100 0 1 {name=l28 lab=tail}
+T {input (+): matched to M1, well on tail} 350 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RZ w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=o1}
 C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=cz}
@@ -78,8 +79,8 @@ C {lab_pin.sym} 20 170 0 1 {name=l35 lab=d1}
 C {lab_pin.sym} -20 200 0 0 {name=l36 lab=d1}
 C {lab_pin.sym} 20 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l38 lab=vss}
-T {mirror diode: long L (strong inversion, gm3/gm1 ~ 0.15) so its
-7 mV um mismatch adds only 0.07 mV; pole ~ 1 MHz (above the loop crossover)} 50 120 0 0 0.2 0.2 {}
+T {mirror diode: long L (strong inversion, gm3/gm1 ~ 0.17) so its
+7 mV um mismatch adds 0.08 mV; pole ~ 1 MHz (above the loop crossover)} 50 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M4 l=40u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l39 lab=o1}
 C {lab_pin.sym} 280 200 0 0 {name=l40 lab=d1}

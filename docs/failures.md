@@ -19,6 +19,42 @@ which was accepted because A1 never runs near unity gain (see the datasheet's no
 1.16 V, so the pair's and the mirror's drain voltages differed. M6 at 20/3 raises o1, and the
 offset is now -80 to -110 µV.
 
+**Supply ripple reached the input through the pair's well (review case W1).** M1 and M2
+(700/3.6, weak inversion) had their wells on vdd, so most of their gate capacitance, about 3 pF,
+went from iin to vdd, and at a noise gain near 5000 at 1 kHz that made vdd to vout about 20 V/V.
+The ac bench's ripple sweep (10 mV on vdd_src, vref held, Randles source, extracted core, A1
+schematic) read 199, 212 and 183 pA input-referred at 1 kHz (tt, ss_cold, ff_hot) against the
+project's 10 pA, and a 10 mV step on vdd moved vout by 181 mV at tt. The pair's well now sits on
+its common source (tail), as in A2, A3, A4 and the buffer: 1.9, 1.8 and 2.5 pA at 1 kHz with the
+700/3.6 pair (2.7, 2.6 and 3.5 pA with the 800/5 pair below), and the step 2.6 mV. The gate-to-well
+capacitance then ties iin to the tail, which follows the common mode; both of A1's inputs are
+low-impedance nodes (1 nF of double layer at iin, 100 pF at vref), so the pole that A2's 750 kΩ tap
+met does not arise: stb at the three corners reads the TIA loop 57.7–61.4° and with fast 53.3–58.4°,
+the open input with pre held 54.2–56.5° (800/5 pair, schematic). What is left of the vdd path is
+the tail's own ripple through the pair's capacitance, which grows with the pair.
+
+**The small-signal benches' power-up left A1 railed.** With the well on tail, the supply ramp of
+the power-up run left iin 3.2 mV below vref: the pad's 2 pF and the core's capacitance at iin lag
+the 1 nF double layer, and the pair's capacitance to the faster-rising vdd no longer made up for
+it (with the well on vdd iin had ended 0.6 mV high). A1 cannot move that charge through Cf, so it
+saturated, the DC loop took the whole 1 ms of fast mode to pull iin back and ended on an overshoot,
+and Newton from the run's last point found a latched operating point (vout at 0.14 V, the upper
+edge at 28 Hz), after 13 minutes of iterations. The power-up run now holds pre for its first 120 µs
+(benches/include/static_settle.sp), as the wake controller holds it after ok, and iin starts within
+0.1 mV of vref. The settle bench, which runs the true wake, read 0.65 ms at tt before and after.
+
+**Offset 0.164 mV against the 0.15 mV budget.** With the well on tail, 300 samples of
+benches/blocks/ota_in_offset.sp gave σ(Vos) = 0.164 mV at tt (0.162 with the well on vdd). The
+parts, from the kit's mismatch parameters and the follower's sensitivities (1.01 mV per mV of
+delvto on M1, 0.165 on M3): the pair's VT 0.127 mV, the mirror's VT 0.082 mV, the pair's length
+(the kit draws 3 nm of L per device whatever its size, which on 3.6 µm in weak inversion is
+0.054 mV) and the mirror's mobility and width 0.025 mV, 0.162 mV together. The pair is now 800/5
+(4000 µm², still weak inversion at W/L = 160): 0.137 mV at tt and 0.135 mV at ss_cold over 300
+samples (systematic −0.080 mV at tt). A longer mirror (10/60) would have taken its part to
+0.055 mV too, but it halves the mirror pole, which sits near the 1.5 MHz crossover of the open
+input with pre held. A1's gain reads 122.3, 123.3 and 118.0 dB; the noise bench 3.52, 3.44 and
+3.70 pA rms (tt, ss_cold, ff_hot, schematic).
+
 ## A3 and A4 (ota_gm)
 
 **A0 fell to 54 dB at ff_hot.** With M6 in weak inversion, o1 sat near 0.58 V, below the
