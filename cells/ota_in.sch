@@ -6,7 +6,7 @@ S {}
 E {}
 T {ota_in (A1): two-stage Miller OTA, PMOS input, NMOS mirror load, NMOS common-source second stage.
 Bias: 0.5 uA sunk from ib by the bias block; diode MB mirrors it (tail 16x = 8 uA, second stage 28x = 14 uA).
-Contains Cf (out to inn). Not unity-gain stable by design: it runs at noise gain >= 20 (own input capacitance).
+Contains Cf (out to the cf pin). Not unity-gain stable by design: it runs at noise gain >= 20 (own input capacitance).
 Power-down (en_h = 0): MPU pulls the PMOS gates (ib) to vdd, MD1/MD2 pull the NMOS gates (d1, o1) to vss.} -400 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -550 0 0 {name=p2 lab=vss}
@@ -69,10 +69,11 @@ C {lab_pin.sym} 800 -130 0 1 {name=l31 lab=cz}
 C {lab_pin.sym} 800 -70 0 1 {name=l32 lab=out}
 T {Cc ~ 0.61 pF: gm1/Cc = 2 pi 24 MHz (product; unity-gain crossing ~ 10 MHz)} 830 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CF model=cap_cmim w=8.65e-6 l=8.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -130 0 1 {name=l33 lab=out}
-C {lab_pin.sym} 1000 -70 0 1 {name=l34 lab=cf}
+C {lab_pin.sym} 1000 -130 0 1 {name=l33 lab=cf}
+C {lab_pin.sym} 1000 -70 0 1 {name=l34 lab=out}
 T {Cf ~ 114 fF: sqrt(2) wn C_in / w_GBW = 115 fF at GBW 24 MHz, Req 1 GOhm, C_in 1 nF,
-less C_dl/A0 (~1 fF) and the out-iin wire coupling Cw4 (2 fF).
+less C_dl/A0 (~1 fF); the drawn block's out-to-cf and out-to-inn coupling is in its extraction.
+Top plate (first pin) on cf, so that the bottom plate, on out, shields it from below.
 Cf has its own pin (cf, tied to iin at the top) so a loop probe at inn breaks the whole TIA loop} 1030 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3 l=40u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l35 lab=d1}
@@ -111,19 +112,3 @@ C {lab_pin.sym} 1480 200 0 0 {name=l56 lab=en_h}
 C {lab_pin.sym} 1520 230 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l58 lab=vss}
 T {local inverter, NMOS half} 1550 130 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -400 0 0 {name=Cw1 m=1 value=50f}
-C {lab_pin.sym} 1500 -430 0 1 {name=l59 lab=out}
-C {lab_pin.sym} 1500 -370 0 1 {name=l60 lab=vss}
-C {capa.sym} 1700 -400 0 0 {name=Cw2 m=1 value=30f}
-C {lab_pin.sym} 1700 -430 0 1 {name=l61 lab=inn}
-C {lab_pin.sym} 1700 -370 0 1 {name=l62 lab=vss}
-C {capa.sym} 1900 -400 0 0 {name=Cw3 m=1 value=20f}
-C {lab_pin.sym} 1900 -430 0 1 {name=l63 lab=tail}
-C {lab_pin.sym} 1900 -370 0 1 {name=l64 lab=vss}
-C {capa.sym} 2100 -400 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 2100 -430 0 1 {name=l65 lab=out}
-C {lab_pin.sym} 2100 -370 0 1 {name=l66 lab=cf}
-T {wire estimate: out to buffer, precharge and Cf, ~300 um} 1480 -480 0 0 0.2 0.2 {}
-T {wire estimate: inn (iin) ~200 um} 1680 -500 0 0 0.2 0.2 {}
-T {wire estimate: tail across the pair} 1880 -520 0 0 0.2 0.2 {}
-T {wire estimate: out to iin wire coupling (adds to Cf)} 2080 -540 0 0 0.2 0.2 {}

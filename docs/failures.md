@@ -55,6 +55,12 @@ samples (systematic −0.080 mV at tt). A longer mirror (10/60) would have taken
 input with pre held. A1's gain reads 122.3, 123.3 and 118.0 dB; the noise bench 3.52, 3.44 and
 3.70 pA rms (tt, ss_cold, ff_hot, schematic).
 
+**The first drawing of A1 failed the kit's latch-up rule.** With the pair's two rows inside one
+n-tap ring, the KLayout deck flagged 20 places along the inner edges of the rows (LU.a: p+
+diffusion in an n-well more than 20 µm from a well tie), since the ring lay 28 µm from them. A tap
+strip on tail now runs along the channel between the rows, under the vref line that guards inn,
+and `signoff run signoff/ota_in.toml` passes DRC.
+
 ## A3 and A4 (ota_gm)
 
 **A0 fell to 54 dB at ff_hot.** With M6 in weak inversion, o1 sat near 0.58 V, below the

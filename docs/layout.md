@@ -68,3 +68,72 @@ substrate capacitance, so the pair's well on tail (about 0.4 pF, once an estimat
 schematic) is in neither netlist. They also count poly over the gate area as poly-to-well
 capacitance, which puts about 0.18 pF from each input of A3 and A4 to its tail on top of the
 gate capacitance that the device model already holds.
+
+# A1 layout (ota_in)
+
+The input amplifier A1 with Cf (cells/ota_in.sch) is drawn as one block, `ota_in`, by
+layout/ota_in.tcl, which places the kit's devices through Magic's generators, draws every wire
+itself and sources layout/draw.tcl. `make layout` writes build/layout/ota_in.gds and
+`make layout-plot` draws docs/ota_in_layout.png from it.
+
+![ota_in layout](ota_in_layout.png)
+
+## Floorplan
+
+The input pair fills the middle, in its own n-well with an n-tap ring on tail. Above it the
+PMOS devices on vdd (bias diode MB, tail source MT, power-down MPU and MIP, output load M7) share a
+well with a vdd ring; below it the NMOS mirror, the second stage M6 and the power-down NMOS sit in
+a substrate ring on vss, with Rz beside them. The inputs leave on the left: the inn stub between
+two vref lines, and Cf right beside it. Cf's top plate (TopMetal1) is the cf pin, which the macro
+joins to iin, so that its bottom plate, on out, lies between cf and the substrate; out reaches that
+plate over the top of the block. The output trunk, Cc and the enb and en_h trunks are on the right.
+A1 measures 50,089 µm² (ota_in.area_um2 in `signoff run signoff/ota_in.toml`).
+
+## Matching
+
+| devices | arrangement |
+|---|---|
+| M1 (inn), M2 (inp), 800/5 each | 8 units of 100/5 (4 fingers of 25 µm) each, in two rows, ABBAABBA over BAABBAAB, so both centroids fall on the block's centre; a dummy at each end of each row, its gate, drain and source on tail; sources (the outer and middle strips of every unit) face the neighbour's sources |
+| M3 (the diode), M4, 10/40 each | 4 units of 2.5/40 each, in two columns side by side, DABBAD beside DBAABD: both centroids on the mirror's centre, the dummies' gates on vss |
+
+Every unit of a device is wired alike: each pair row carries three Metal2 lines (tail outermost,
+o1, d1 nearest the middle), and the A gates contact on the middle side, the B gates on the outer
+side. inn runs on two Metal2 lines in the channel between the rows, with a vref line between them
+and the rows' B-gate lines (vref) outside, joined at the right and on the left round the inn stub,
+so inn is guarded by vref from the pin to the last unit. A tap strip on tail runs along that
+channel, since the kit's latch-up rule (LU.a) wants a well tie within 20 µm of every p+ diffusion.
+
+| well or substrate | node | ties |
+|---|---|---|
+| the input pair's n-well | tail (the schematic's M1 and M2 bodies) | ring and middle strip on tail |
+| the PMOS n-well | vdd | ring on vdd |
+| the NMOS devices and Rz | vss (substrate) | ring and two inner bars on vss |
+
+## Sign-off
+
+`signoff run signoff/ota_in.toml` passes: zero DRC errors in the kit's deck, an LVS match against
+build/schematic/ota_in.spice, capacitance extraction, and A1's open-loop gain from
+benches/blocks/ota_in_gain.sp on the extracted netlist: 121.5, 122.5 and 116.8 dB (tt, ss_cold,
+ff_hot; 122.3, 123.3 and 118.0 dB on the schematic), against the project's 100 dB (design review
+DR4). The planted fault tests/faults/ota_in_pair_unit_on_inp.patch (one unit of the first row
+typed B) is caught by LVS.
+
+The extraction puts 0.83 fF from out to cf and nothing measurable from out to inn, against the
+2 fF that the schematic's wire estimate Cw4 had added to Cf, so Cf stays 8.65 × 8.65 µm. The
+largest coupling capacitances it finds are those of each input to tail (0.45 pF from inn, 0.48 pF
+from inp: Magic counts the poly over the gates as poly-to-well capacitance, as in A3 and A4),
+which the well on tail bootstraps, and d1 to inn (51 fF) and o1 to inp (49 fF), the Metal2 drain
+lines over the gates. inn to vdd is 0.015 fF.
+
+The macro's benches simulate the extracted ota_in (and the extracted core) through
+signoff/vitrim.toml. No mismatch samples; the schematic column is the same benches with A1 from
+its schematic (with the wire estimates Cw1 to Cw4):
+
+| figure | tt | ss_cold | ff_hot | schematic tt |
+|---|---|---|---|---|
+| upper −3 dB edge, ac (Hz) | 2017 | 1703 | 2393 | 2005 |
+| 10 mV vdd ripple, worst 1 Hz–1 kHz, ac (pA) | 2.76 | 2.62 | 3.61 | 2.72 |
+| input noise, noise (pA rms) | 3.47 | 3.39 | 3.65 | 3.52 |
+| TIA loop margin, stb (°) | 59.2 | 61.0 | 57.4 | 59.6 |
+| TIA loop with fast, stb (°) | 55.6 | 58.0 | 52.8 | 56.1 |
+| TIA loop, pre held, electrode open, stb (°) | 60.9 | 60.8 | 59.2 | 56.2 |
