@@ -82,7 +82,8 @@ def test_ripple_tables_are_read_and_the_curve_written(tmp_path):
     assert set(curves) == {"vdd", "vref", "vss"}
     assert curves["vdd"][-1] == pytest.approx(2000.0)
     small_signal.write_curve(tmp_path / "curve.txt", freq, curves)
-    table = np.loadtxt(tmp_path / "curve.txt")
+    assert (tmp_path / "curve.txt").read_text().split("\n")[0] == "f_hz vdd_pa vref_pa vss_pa"
+    table = np.loadtxt(tmp_path / "curve.txt", skiprows=1)
     assert table.shape == (F.size, 4)
     assert table[0, 0] == pytest.approx(1.0) and table[-1, 2] == pytest.approx(2000.0, rel=1e-6)
 

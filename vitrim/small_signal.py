@@ -111,9 +111,9 @@ def ripple_curves(folder):
 
 
 def write_curve(path, freq, curves):
-    """The supply-rejection curve for the datasheet: frequency and pA per 10 mV on each source."""
-    lines = ["# input-referred current |vout - vref| / 1 GOhm (pA) per 10 mV of ripple on each source",
-             "# f_hz " + " ".join(f"{source}_pa" for source in RIPPLE)]
+    """The supply-rejection curve for the datasheet: frequency and the input-referred current
+    |vout - vref| / 1 GOhm in pA per 10 mV on each source, under a row of column names."""
+    lines = ["f_hz " + " ".join(f"{source}_pa" for source in RIPPLE)]
     for n, f in enumerate(freq):
         lines.append(f"{f:.6e} " + " ".join(f"{curves[source][n]:.6e}" for source in RIPPLE))
     Path(path).write_text("\n".join(lines) + "\n")

@@ -8,8 +8,9 @@ Req = M1·M2·Ra/k = 20 · 20 · 625 kΩ · 4, so it rests on matched ratios of 
 than on a giant resistor. The analog core is sg13_hv only, 3.0–3.6 V, 0–70 °C.
 
 Every figure here comes from {{run}}, unless its line names another run. Sources: "transistors"
-is the whole macro in ngspice with the drawn core (tcore: divider, A3, A4, trim switches) as its
-extracted netlist and the other leaf cells as schematics; "model" is vitrim.model with its
+is the whole macro in ngspice with the drawn core (tcore: divider, A3, A4, trim switches) and the
+drawn input amplifier (ota_in: A1 with Cf) as their extracted netlists and the other leaf cells as
+schematics; "model" is vitrim.model with its
 parameters from block runs at the same corner (bench model); "RTL" is the wake controller in
 Icarus; "flow" is the stock OpenROAD flow of the wake controller. Corners: tt (3.3 V, 27 °C),
 ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C).
@@ -20,7 +21,7 @@ ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °
 |---|---|---|---|
 | vdd, vss | supply | 3.0–3.6 V, 0 | analog supply; vss is the substrate |
 | vddd | supply | 1.08–1.32 V | input side of the level shifters only |
-| vref | in | vdd/2 | mid-rail reference, low impedance |
+| vref | in | vdd/2 | mid-rail reference, low impedance; its noise budget is under Supply and reference |
 | iin | in | ≈ vref | working electrode, virtual ground |
 | vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
 | en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
@@ -88,6 +89,25 @@ and 3.67 pA rms, and the transistors' .noise estimate (noise bench) 3.52, 3.45 a
 controller, which is idle in operation; ngspice has no periodic noise analysis, so the figure is a
 .noise estimate.
 
+## Supply and reference
+
+![supply rejection](datasheet_supply.png)
+
+The ac bench puts 10 mV of ac on one source at a time while the macro runs at the default codes,
+with the Randles source at iin and no signal: on vdd with vref held, on vref, and on vss (the
+macro's ground and substrate pin) against the chip's ground with vdd and vref held. The curves are
+the input-referred current |vout − vref| / 1 GΩ per 10 mV (solid vdd, dashed vref, dotted vss, at
+the three corners; the dotted line is the project's 10 pA limit for vdd, the grey band the signal
+band). {{supply}}
+
+A1's input pair has its well on its own common source; with the well on vdd its gate-to-well
+capacitance put about 3 pF from iin to vdd, and 10 mV of vdd ripple gave about 200 pA at 1 kHz
+(design review W1, docs/failures.md). vref and vss act through capacitance at iin: iin follows vref, so every capacitance
+from iin to a node that does not (the electrode pad's 2 pF to the chip's ground, the substrate
+under the transconductor's output resistor MRb1) draws jωC times the ripple, which the feedback
+must supply; a move of vss acts through the same substrate capacitance. Both rise as the frequency
+across the band, and vref's noise reaches the input the same way, weighted towards 1 kHz.
+
 ## Production trim
 
 A tester measures, at 27 °C and 3.3 V with the default codes (tz 8, fc 17), |Tz| at 250 Hz and
@@ -129,6 +149,13 @@ units interleaved about a common centre, dummies at both ends and a guard ring; 
 and extraction in `signoff run signoff/tcore.toml`. The core measures 104,648 µm².
 
 ![tcore layout](tcore_layout.png)
+
+A1 with Cf (ota_in) is drawn by its own script: the input pair common-centroid in two rows
+(ABBAABBA over BAABBAAB) with end dummies in its own n-well on the tail, the NMOS mirror alike in
+two columns, Cf beside the inn pin with inn guarded by vref lines; it passes DRC, LVS and
+extraction in `signoff run signoff/ota_in.toml`, and measures 50,089 µm² (ota_in.area_um2).
+
+![ota_in layout](ota_in_layout.png)
 
 ## Every row
 
