@@ -64,10 +64,11 @@ C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RZ w=0.5e-6 l=45e-6 model=rppd body=vs
 C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=o1}
 C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=cz}
 T {Rz ~ 23 kOhm > 1/gm6 (8.5 k): LHP zero near the output pole} 630 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=CC model=cap_cmim w=19.2e-6 l=19.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 1 {name=l31 lab=cz}
 C {lab_pin.sym} 800 -70 0 1 {name=l32 lab=out}
-T {Cc ~ 0.61 pF: gm1/Cc = 2 pi 24 MHz (product; unity-gain crossing ~ 10 MHz)} 830 -160 0 0 0.2 0.2 {}
+T {Cc ~ 0.56 pF: gm1/Cc = 2 pi 24 MHz (product; unity-gain crossing ~ 9 MHz). 19.2 um square: with the
+pair's well on tail gm1 is 8 % lower, and the TIA's peaking and so both band edges follow gm1/Cc} 830 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CF model=cap_cmim w=8.65e-6 l=8.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 1 {name=l33 lab=cf}
 C {lab_pin.sym} 1000 -70 0 1 {name=l34 lab=out}

@@ -194,10 +194,10 @@ foreach y {-74 70} {stack 129 $y 3 4}
 vline m4 131 -67 68 0.4
 foreach y {-67 68} {stack 131 $y 3 4}
 # Cc: bottom plate (Metal5) to out, top plate (TopMetal1) to cz at Rz's far end
-place [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20] CC 150 0
+place [magic::gencell_makecell sg13g2::cap_cmim w 19.2 l 19.2] CC 150 0
 track 125 134 0
 stack 134 0 3 5
-rect m5 133.6 -1 139.6 1
+rect m5 133.6 -1 140.2 1
 rect metal6 147.5 -18.5 152.5 -9
 rect m5 149.2 -17.8 150.8 -16.2
 square via5 150 -17 0.5

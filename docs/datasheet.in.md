@@ -153,7 +153,7 @@ and extraction in `signoff run signoff/tcore.toml`. The core measures 104,648 µ
 A1 with Cf (ota_in) is drawn by its own script: the input pair common-centroid in two rows
 (ABBAABBA over BAABBAAB) with end dummies in its own n-well on the tail, the NMOS mirror alike in
 two columns, Cf beside the inn pin with inn guarded by vref lines; it passes DRC, LVS and
-extraction in `signoff run signoff/ota_in.toml`, and measures 50,089 µm² (ota_in.area_um2).
+extraction in `signoff run signoff/ota_in.toml`, and measures 50,023 µm² (ota_in.area_um2).
 
 ![ota_in layout](ota_in_layout.png)
 

@@ -29,9 +29,10 @@ its common source (tail), as in A2, A3, A4 and the buffer: 1.9, 1.8 and 2.5 pA a
 700/3.6 pair (2.7, 2.6 and 3.5 pA with the 800/5 pair below), and the step 2.6 mV. The gate-to-well
 capacitance then ties iin to the tail, which follows the common mode; both of A1's inputs are
 low-impedance nodes (1 nF of double layer at iin, 100 pF at vref), so the pole that A2's 750 kΩ tap
-met does not arise: stb at the three corners reads the TIA loop 57.7–61.4° and with fast 53.3–58.4°,
-the open input with pre held 54.2–56.5° (800/5 pair, schematic). What is left of the vdd path is
-the tail's own ripple through the pair's capacitance, which grows with the pair.
+met does not arise: with the final A1 (800/5 pair, Cc 19.2 µm, extracted) stb reads the TIA loop
+58.7–62.3° at the three corners, with fast 54.9–59.8°, and the open input with pre held
+57.5–59.1°. The vdd ripple left grew with the pair (1.9 to 2.7 pA at tt), so it passes through the
+pair's capacitance, from the ripple on the tail.
 
 **The small-signal benches' power-up left A1 railed.** With the well on tail, the supply ramp of
 the power-up run left iin 3.2 mV below vref: the pad's 2 pF and the core's capacitance at iin lag
@@ -54,6 +55,21 @@ samples (systematic −0.080 mV at tt). A longer mirror (10/60) would have taken
 0.055 mV too, but it halves the mirror pole, which sits near the 1.5 MHz crossover of the open
 input with pre held. A1's gain reads 122.3, 123.3 and 118.0 dB; the noise bench 3.52, 3.44 and
 3.70 pA rms (tt, ss_cold, ff_hot, schematic).
+
+**The low cutoff rose 3 % with the pair on tail.** With the new pair the cutoff bench read 0.60 and
+174 Hz at codes 0 and 255 at tt (0.58 and 167 Hz before), and the trim bench's cutoff error at tt
+reached 6.2 % over 0–70 °C and 3.0–3.6 V (4.1 % before), though nothing in the DC loop had changed.
+A1's gain-bandwidth had fallen from 23.8 to 21.9 MHz (model bench, A1 in place): in weak inversion
+gm1 = I/(n UT), and with the well on the source rather than vdd the slope factor n is larger; the
+longer pair took a little more. With less gain-bandwidth the TIA peaks more near its upper edge
+(ac bench: 0.24 dB against 0.12 dB at tt), and since the cutoff bench and the trim take the low
+edge 3 dB below the peak, the low edge followed the peak up: in the model, the old A1's measured
+gain alone, everything else kept, took code 255 from 166.1 back to 161.9 Hz, and Cf's 1 % from the
+removed wire estimate 0.7 Hz more. The trimmed cutoff, which over 20 mismatch samples had used
+9.93 % of its 10 %, would not have held. Cc is now 19.2 µm square instead of 20 µm, which gives
+gm1/Cc back: 23.9, 23.3 and 23.7 MHz (A1's gain bench, extracted). The ac bench then reads a peak
+of 0.14 dB and the cutoff bench 0.587 and 167.8 Hz at tt (extracted A1); the settle bench with
++0.9 nA, which had slowed from 1.11 to 1.42 ms at tt as the fast loop rang, reads 1.10 ms.
 
 **The first drawing of A1 failed the kit's latch-up rule.** With the pair's two rows inside one
 n-tap ring, the KLayout deck flagged 20 places along the inner edges of the rows (LU.a: p+

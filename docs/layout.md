@@ -86,8 +86,9 @@ well with a vdd ring; below it the NMOS mirror, the second stage M6 and the powe
 a substrate ring on vss, with Rz beside them. The inputs leave on the left: the inn stub between
 two vref lines, and Cf right beside it. Cf's top plate (TopMetal1) is the cf pin, which the macro
 joins to iin, so that its bottom plate, on out, lies between cf and the substrate; out reaches that
-plate over the top of the block. The output trunk, Cc and the enb and en_h trunks are on the right.
-A1 measures 50,089 µm² (ota_in.area_um2 in `signoff run signoff/ota_in.toml`).
+plate over the top of the block. The output trunk, Cc (19.2 µm square) and the enb and en_h trunks
+are on the right.
+A1 measures 50,023 µm² (ota_in.area_um2 in `signoff run signoff/ota_in.toml`).
 
 ## Matching
 
@@ -114,7 +115,7 @@ channel, since the kit's latch-up rule (LU.a) wants a well tie within 20 µm of 
 `signoff run signoff/ota_in.toml` passes: zero DRC errors in the kit's deck, an LVS match against
 build/schematic/ota_in.spice, capacitance extraction, and A1's open-loop gain from
 benches/blocks/ota_in_gain.sp on the extracted netlist: 121.5, 122.5 and 116.8 dB (tt, ss_cold,
-ff_hot; 122.3, 123.3 and 118.0 dB on the schematic), against the project's 100 dB (design review
+ff_hot; 122.3, 123.2 and 118.0 dB on the schematic), against the project's 100 dB (design review
 DR4). The planted fault tests/faults/ota_in_pair_unit_on_inp.patch (one unit of the first row
 typed B) is caught by LVS.
 
@@ -126,14 +127,14 @@ which the well on tail bootstraps, and d1 to inn (51 fF) and o1 to inp (49 fF), 
 lines over the gates. inn to vdd is 0.015 fF.
 
 The macro's benches simulate the extracted ota_in (and the extracted core) through
-signoff/vitrim.toml. No mismatch samples; the schematic column is the same benches with A1 from
-its schematic (with the wire estimates Cw1 to Cw4):
+signoff/vitrim.toml. No mismatch samples; the schematic column is the same benches at tt with A1
+from its schematic (no wire estimates left in it):
 
 | figure | tt | ss_cold | ff_hot | schematic tt |
 |---|---|---|---|---|
-| upper −3 dB edge, ac (Hz) | 2017 | 1703 | 2393 | 2005 |
-| 10 mV vdd ripple, worst 1 Hz–1 kHz, ac (pA) | 2.76 | 2.62 | 3.61 | 2.72 |
-| input noise, noise (pA rms) | 3.47 | 3.39 | 3.65 | 3.52 |
-| TIA loop margin, stb (°) | 59.2 | 61.0 | 57.4 | 59.6 |
-| TIA loop with fast, stb (°) | 55.6 | 58.0 | 52.8 | 56.1 |
-| TIA loop, pre held, electrode open, stb (°) | 60.9 | 60.8 | 59.2 | 56.2 |
+| upper −3 dB edge, ac (Hz) | 2051 | 1723 | 2444 | 2061 |
+| 10 mV vdd ripple, worst 1 Hz–1 kHz, ac (pA) | 2.71 | 2.57 | 3.56 | 2.70 |
+| input noise, noise (pA rms) | 3.47 | 3.40 | 3.66 | 3.52 |
+| TIA loop margin, stb (°) | 60.6 | 62.3 | 58.7 | 60.3 |
+| TIA loop with fast, stb (°) | 57.5 | 59.8 | 54.9 | 57.2 |
+| TIA loop, pre held, electrode open, stb (°) | 59.1 | 58.8 | 57.5 | 54.6 |
