@@ -12,29 +12,40 @@ source [file join [file dirname [info script]] draw.tcl]
 # Rz. Cc stands on the left beside the output trunk. Local origin: the first pair unit.
 load ota
 
-# input pair: 16 units of 35/6, M1 (A) and M2 (B) interdigitated about the centre
-set pattern ABBAABBAABBAABBA
-for {set i 0} {$i < 16} {incr i} {
+# input pair: 16 units of 35/6, M1 (A) and M2 (B), interdigitated ABBAABBA then its mirror with
+# the devices swapped, BAABBAAB: each centroid at the centre (units 7.5 on average), and the row
+# ends on M1 at the left and on M2 at the right, so an edge shift falls on both devices alike
+# (design review W3). A dummy unit D stands outside each end, gate, source and drain on tail (its
+# own well's node), so it carries nothing and LVS drops it.
+set pattern DABBAABBABAABBAABD
+for {set i -1} {$i < 17} {incr i} {
     set x [expr {7.0 * $i}]
+    set kind [string index $pattern [expr {$i + 1}]]
     mos sg13_hv_pmos U$i $x 0 w 35 l 6 nf 1
     stack [expr {$x + 3.19}] 8 1 2 bare
-    if {[string index $pattern $i] eq "A"} {
+    if {$kind eq "A"} {
         stack [expr {$x - 3.19}] 0 1 2 bare
         stack $x [gate $x 17.64 1] 1 2 bare
-    } else {
+    } elseif {$kind eq "B"} {
         stack [expr {$x - 3.19}] -8 1 2 bare
         stack $x [gate $x -17.64 -1] 1 2 bare
+    } else {
+        # dummy: drain up to the tail line too, the gate pad strapped to the source strip in metal1
+        stack [expr {$x - 3.19}] 8 1 2 bare
+        gate $x 17.64 1
+        rect m1 [expr {$x - 0.25}] 17.64 [expr {$x + 3.29}] 17.94
+        rect m1 [expr {$x + 3.09}] 16.5 [expr {$x + 3.29}] 17.94
     }
 }
-hline m2 -5 110 8 0.8
-hline m2 -3.5 109 0 0.8
-hline m2 -3.5 109 -8 0.8
+hline m2 -12 117 8 0.8
+hline m2 -3.5 102.2 0 0.8
+hline m2 -3.5 102.2 -8 0.8
 hline m2 -2 118 17.79 0.4
 hline m2 -2 118 -17.79 0.4
-ring -5 -20 110 20 hvnsd hvnsc
-rect nwell -5.92 -20.92 110.92 20.92
-stack -5 8 1 2
-stack 110 8 1 2
+ring -12 -20 117 20 hvnsd hvnsc
+rect nwell -12.92 -20.92 117.92 20.92
+stack -12 8 1 2
+stack 117 8 1 2
 
 # PMOS on vdd: sources up to the ring, the rest up to the channel above the well
 mos sg13_hv_pmos MB 8 34 w 4 l 4 nf 1
@@ -109,7 +120,6 @@ stack 0.6 -31.5 1 4
 stack 0.6 -8 2 4
 stack 0.6 -34.0 3 4
 vline m4 0.6 -48 -8 0.4
-hline m2 110 112.5 8 0.8
 stack 112.5 8 2 4
 stack 112.5 46.4 3 4
 vline m4 112.5 8 46.4 0.4
