@@ -333,6 +333,17 @@ foreach end {top bottom} {
     set ring_y($end) [row_y $end [expr {$index + 1}]]
 }
 
+# MRb1 and Rb1 stand on an n-well on vref (design review W2): with the resistor bodies on the
+# substrate, MRb1's 1.85 pF to it acted on iin. The well spans every M and B column, from below the
+# bottom heads to an n-tap strip above the top channel, where the substrate ring stood (the ring
+# moves out by the well's tap enclosure and spacing); metal3 takes the tap to vref's channel row
+# beyond the array's right edge. Every M and B unit sits alike on the well, so MRb1/Rb1 still match.
+set wcols [lsearch -all -regexp [split $columns {}] {^[MB]$}]
+set well_x1 [expr {[x_of [lindex $wcols 0]] - $pitch / 2}]
+set well_x2 [expr {[x_of [lindex $wcols end]] + $pitch / 2}]
+set tap_y $ring_y(top)
+set ring_y(top) [expr {$tap_y + 2.0}]
+
 # stacked columns: facing heads joined in metal1; the taps leave on metal3.
 # T: t4 above the piece. U from the top: 2s, t3, 4s, t2, 2s, t1, s.
 set tapnames {T,1 t4 U,7 t3 U,3 t2 U,1 t1}
@@ -364,6 +375,18 @@ for {set col 0} {$col <= $last} {incr col} {
 
 # substrate ring around the array, on vss
 ring $ring_x1 $ring_y(bottom) $ring_x2 $ring_y(top) psd psc
+
+# the well under MRb1 and Rb1, its tap, and the tap to vref's row
+rect nwell $well_x1 [expr {-$head - 1.4}] $well_x2 [expr {$tap_y + 0.92}]
+foreach {layer half} {nsd 0.3 nsc 0.1 m1 0.3} {
+    rect $layer [expr {$well_x1 + 0.92 - $half}] [expr {$tap_y - $half}] [expr {$well_x2 - 0.92 + $half}] [expr {$tap_y + $half}]
+}
+set x [expr {$exit_x + 1.5}]
+lassign [lindex [dict get $ends vref] 0] - vref_y
+stack [expr {$well_x2 - 1.0}] $tap_y 1 3
+track [expr {$well_x2 - 1.0}] $x $tap_y
+vline m3 $x $vref_y $tap_y
+stack $x $vref_y 2 3
 
 # ---- the core: the array, the trim switches at its n3 end, A3 above A4 ----
 proc end_y {net} {return [lindex [dict get $::ends $net] 0 1]}
