@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl logic flow layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11 trim-corners model-records datasheet
+.PHONY: all netlists rtl logic flow layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11 w3 trim-corners model-records datasheet
 
 all: netlists rtl layout venv
 
@@ -130,13 +130,22 @@ dr11: all
 	records/run.sh dr11 recovery_fast ss_cold --samples 0
 	records/run.sh dr11 recovery_fast_2ms ss_cold --samples 0
 
-records: dr1 dr2 dr3 dr11
+# W3: A3's and A4's input offsets at ss_cold, 1 mV planted in series with tcore's n3_inn or n4_inn
+# (a source of the run): the dc bench, and the wake with +0.9 and -0.9 nA of leakage
+w3: all
+	records/run.sh w3 offset_n3_dc ss_cold --samples 0
+	records/run.sh w3 offset_n4_dc ss_cold --samples 0
+	records/run.sh w3 offset_n3_settle ss_cold --samples 0
+	records/run.sh w3 offset_n4_settle ss_cold --samples 0
+
+records: dr1 dr2 dr3 dr11 w3
 
 # Outside CI. The production trim over 20 mismatch samples at ss_cold and at ff_hot (the locked
-# trim_yield row reads 20 at tt in CI); about 50 CPU-minutes. docs/records.md keeps the result.
+# trim_yield row reads 20 at tt in CI); about 50 CPU-minutes, one corner at a time on two cores.
+# docs/records.md keeps the result.
 trim-corners: all
-	JOBS=4 records/run.sh trim trim ss_cold --samples 20
-	JOBS=4 records/run.sh trim trim ff_hot --samples 20
+	JOBS=2 records/run.sh trim trim ss_cold --samples 20
+	JOBS=2 records/run.sh trim trim ff_hot --samples 20
 
 # Outside CI. The model's long records at tt: the linearity against the input's amplitude and the
 # noise density from 0.1 Hz to 100 kHz, from one model bench run; docs/records.md keeps them.

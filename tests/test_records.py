@@ -29,3 +29,36 @@ def test_usage_is_checked_before_anything_runs():
     for argv in ([], ["recovery"], ["recovery", "2"], ["shift", "now"], ["recovery", "1", "2 ms"], ["recovery", "1", "1m", "x"]):
         with pytest.raises(ngspice.SimulationError, match="usage"):
             records.main(argv)
+
+
+def tcore_line(top):
+    return next(line.split() for line in top.split("\n") if line.split()[:1] == ["xtcore"])
+
+
+def test_a_planted_offset_moves_one_inverting_input_to_its_own_net():
+    top = records.offset_top("n3", "1m")
+    words = tcore_line(top)
+    assert words[8:12] == ["n3", "n3_inn", "n4", "n4"]
+    # the source runs from n3_inn (+) to n3 (-): v(n3_inn) = v(n3) + 1 mV, inside the macro
+    assert "voff_n3 n3_inn n3 dc 1m\n.ends vitrim" in top
+    top = records.offset_top("n4", "-1m")
+    assert tcore_line(top)[8:12] == ["n3", "n3", "n4", "n4_inn"]
+    assert "voff_n4 n4_inn n4 dc -1m\n.ends vitrim" in top
+    assert top.count("voff_") == 1
+
+
+def test_an_offset_at_another_node_or_a_bench_without_the_macro_fails():
+    with pytest.raises(ngspice.SimulationError):
+        records.offset_top("n5", "1m")
+    with pytest.raises(ngspice.SimulationError):
+        records.offset_top("iin", "1m")
+    with pytest.raises(ngspice.SimulationError):
+        records.with_top("title\n.include spice/vitrim.spice\n.end\n", "top.spice")
+    deck = records.with_top("title\n.include benches/include/dut.sp\n.end\n", "build/x/top.spice")
+    assert ".include build/x/top.spice" in deck and "spice/vitrim.spice" not in deck
+
+
+def test_offset_usage_is_checked_before_anything_runs():
+    for argv in (["offset"], ["offset", "n3"], ["offset", "n5", "dc"], ["offset", "n3", "ac"], ["offset", "n3", "dc", "x"]):
+        with pytest.raises(ngspice.SimulationError, match="usage"):
+            records.main(argv)
