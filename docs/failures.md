@@ -246,6 +246,36 @@ trim inverters carry their terminals sideways on Metal1 first.
 crossed the t3 and t4 trunks where they had their vias, and LVS found t2, t3 and t4 as one net.
 The switch rows now sit above every tap line.
 
+**Pair rows ended on M1 at both ends, with no dummies (design review W3).** ABBAABBAABBAABBA put
+two of M1's eight units at the row ends, 3 µm from the well's edge, with nothing beside them; the
+kit's hv PMOS card has no well-proximity terms, so no simulation showed a shift. Each row is now
+ABBAABBA then BAABBAAB (both centroids at the centre, one end on each device) with a dummy unit on
+tail outside each end; the well and its ring grew 7 µm at each side.
+
+**MRb1 on bare substrate next to iin (design review W2).** Its 80 units carried about 1.85 pF to
+the substrate along a resistor held at v4 and iin, so about 0.9 pF of it acted on iin. 10 mV of ac
+on the macro's vss gave 77.1 pA input-referred at 1 kHz at tt (81.9 and 70.7 pA at ss_cold and
+ff_hot; a scratch copy of the ac bench, extracted core). MRb1 and Rb1 now stand on an n-well on
+vref: 18.2, 19.8 and 16.1 pA (docs/layout.md).
+
+**The well under MRb1 broke the small-signal benches' power-up (open until A1's well leaves vdd).**
+With the well (commit cf83bb5) the power-up run that gives the small-signal benches their starting
+point (vitrim.opstart: supplies ramping in 20 µs with en high, fast for 1 ms) ended at 3 ms with
+vout at the upper rail (3.14 V at tt), and Newton fell back to a transient op: the ac bench failed
+at tt, ss_cold and ff_hot. Cause: the charge on iin while the supplies ramp. A1's input pair has its
+well on vdd (design review W1, about 3 pF from iin to vdd), which lifts iin above vref as vdd
+rises; MRb1's capacitance to the substrate used to pull it back. With that capacitance on vref,
+iin stood 2.2 mV above vref at the end of the ramp (0.6 mV before) on the electrode's 1 nF, A1 held
+its output low until 0.8 ms (0.3 ms before) and the loop ended fast mode on the upper rail. The
+operating point itself is unchanged: from the old run's nodesets Newton alone finds vout 1.6501 V,
+and the dc and ac results there are the circuit's. The settle bench, whose wake starts after the
+ramp with en low, is unchanged (0.64, 0.65, 0.60 ms; with ±0.9 nA at most 1.11, 1.22, 1.22 ms).
+Runs on scratch copies: A1's pair well moved to its tail alone (W1, the well under MRb1 not drawn)
+fails the same way at all three corners (iin now lags vref through MRb1), and both together power
+up at all three (ac bench: 2016, 1698 and 2401 Hz). So this well and W1's lands together; on this
+branch alone the benches that start from a power-up (ac, noise, stb, dc, cutoff, trim, model) do
+not run.
+
 ## Crossings and long review runs
 
 **A1's offset is 8 % above its budget.** The follower bench (ota_in_offset, 300 samples) reads
@@ -287,6 +317,30 @@ trapezoidal method also passed it, at 5 and 3 times the run's time; a first step
 the usual 10 µs largest step passed in 18 s. vitrim/opstart.py now tries that last. All 20
 samples at ff_hot then run (cutoff, ff_hot, 20 samples: code 0 at most 0.867 Hz, code 255 at
 least 193 Hz).
+
+**The cutoff followed the bias cell's supply dependence.** The DAC copied 1/32 of the bias
+current into its unit diode, and the trimmed cutoff moved with everything in that chain. Block runs
+(bias, DAC and integ from their schematics, ff_hot models, code 17, 27 °C) put R2's conductance
++7.1 % higher at 3.6 V than at 3.0 V: +5.5 % in the bias cell's output current (its core rises
++4.2 %: MN2's 1 µm channel and the uncascoded MP1/MP2 mirror see their drains move with vdd; the
+output copy MO6 adds +0.8 %), +0.9 % in the DAC's mirrors (Mp1 and the output units had their
+drains at vdd less 0.4 V and at ictl, vdd less a PMOS Vsg, against their diodes' Vgs) and +0.2 % in
+integ's I_ctl mirror. At 0 °C and 3.6 V against 27 °C and 3.3 V R2's conductance read +5.2 %, at
+70 °C and 3.0 V −4.2 %. bias.sch and integ.sch are left as they are. Fix (dac.sch): a stage of the
+DAC's own makes the unit current, I_s Rs = UT ln(8 I_in/I_s), from a quarter of the bias current
+(I_in) through Mpi, a diode Mna, an 8-times Mnb and Rs (846 µm of rppd) in its source; a change of
+I_in reaches I_s only as 1/(1 + I_s Rs/UT) = 0.32 of it, and the law is still PTAT over an rppd R.
+Cascodes hold each drain of the chain against vdd: Mnbc on Mnb (without it Mnb's 4 µm channel moved
+I_s by 1.8 % over 3.0–3.6 V with an ideal input), Mp1d on Mp1, and one shared Mcas over the output
+units and their switches, whose drains now sit 0.3–0.5 V above vss for every code. The same block
+runs read +2.6 % over 3.0–3.6 V, +1.6 % at 0 °C / 3.6 V and −1.3 % at 70 °C / 3.0 V. A first try
+without the cascodes (the stage alone, Mna 10/2, Mnb 80/2) read +4.9 %. Rs sets the centre: 846 µm gives the
+former I_ctl at tt, 27 °C, 3.3 V. The cutoff bench (schematic leaves, core extracted, commit
+af9dbba): code 0 at ff_hot 0.769 Hz at 3.0 V and 0.788 Hz at 3.6 V (+2.4 %, was +7.1 %), code 255
+215.3 and 216.3 Hz (+0.5 %, was +4.6 %); nominal code 0 / 255 at tt 0.586 Hz / 166.2 Hz, ss_cold
+0.470 / 131.6 Hz, ff_hot 0.788 / 216.3 Hz (before 0.58 / 167, 0.46 / 129, 0.80 / 221). Six
+mismatch samples: code 255 at ss_cold 125.5–136.8 Hz, code 0 at ff_hot 0.765–0.806 Hz. The stage
+adds about 0.25 µA at tt.
 
 **The well diodes broke the dc bench's operating point (V3, not fixed).** The kit's n-well to
 substrate junction (ddnwpsub, inside the isolbox model) has no xschem symbol and the sign-off's
@@ -369,14 +423,13 @@ them out of the violations. Every other rule of the deck is counted.
 
 ## Production trim
 
-**The trimmed cutoff misses its tolerance at ff_hot over mismatch (open).** `make trim-corners`
-(commit 9896299) reads a yield of 20 of 20 at ss_cold but 17 of 20 at ff_hot: three samples end
-10.2–12.2 % above 10 Hz at 0 °C and 3.6 V, with Tz inside 1.45 %. At ff_hot the cutoff rises about
-5 % from 3.0 to 3.6 V and 4 % from 70 °C to 0 °C, on top of the code step (up to 2.8 %) and the
-two-point estimate's own error. The cause is the cutoff's dependence on the supply and on
-temperature at that corner (the DAC's mirrors and the pseudo-resistor's bias); the tolerance stays
-10 % and the case stays in signoff/pending (trim_cutoff_ff_hot). At tt the CI run's worst sample
-reads 9.93 %, so the margin there is small too.
+**The trimmed cutoff missed its tolerance at ff_hot over mismatch (fixed in the DAC).**
+`make trim-corners` (commit 9896299) read a yield of 20 of 20 at ss_cold but 17 of 20 at ff_hot:
+three samples ended 10.2–12.2 % above 10 Hz at 0 °C and 3.6 V, with Tz inside 1.45 %. The cutoff
+followed the supply (+5 % from 3.0 to 3.6 V) through the bias current that the DAC copied; see
+"The cutoff followed the bias cell's supply dependence" under the cutoff DAC. With the DAC's own
+unit-current stage (commit af9dbba) the same runs read 20 of 20 at both corners, worst 5.08 % at
+ff_hot and 5.65 % at ss_cold (docs/records.md).
 
 **A second power-up for each new fc code doubled the trim's cost.** The first two-code trim
 brought the macro up again at the trimmed fc code (Newton does not reach one code's point from

@@ -16,7 +16,7 @@ with ngspice on one thread a run; `JOBS` sets the parallel runs of one target's 
 | `make dr2` | function at ss_cold with 0.9 nA of DC | 264 | 264 |
 | `make dr3` | shift at tt, ss_cold and ff_hot | 1375 | 1351 |
 | `make dr11` | recovery and recovery_fast at tt and ss_cold, recovery_fast_2ms at ss_cold | 2627 | 2610 |
-| `make trim-corners` | trim over 20 samples, its six temperature and supply runs and the nominal, at ss_cold and at ff_hot (commit 9896299) | 567 | 2197 |
+| `make trim-corners` | trim over 20 samples, its six temperature and supply runs and the nominal, at ss_cold and at ff_hot, one corner at a time on two cores (commit af9dbba) | 1507 | 2958 |
 | `make model-records` | model at tt, then the model's linearity sweep and noise table (commit 9896299) | 41 | 41 |
 
 ## DR1: A1's offset forced to ±3σ in the wake
@@ -130,22 +130,46 @@ window recovers ss_cold in 2.2 ms. Each run takes 510 to 550 s.
 3.3 V, both codes from the model's laws, the check on the transistors) at ss_cold and ff_hot over
 20 mismatch samples each, beside the six temperature and supply runs of each corner; CI runs the
 same at tt (the locked trim_yield row). A sample passes when Tz is within 1 GΩ ± 5 % and the low
-−3 dB edge within 10 Hz ± 10 % at its corner and at 0 °C with 3.6 V and 70 °C with 3.0 V.
+−3 dB edge within 10 Hz ± 10 % at its corner and at 0 °C with 3.6 V and 70 °C with 3.0 V. Each
+corner runs alone on two cores (`JOBS=2 records/run.sh trim trim CORNER --samples 20`).
 
-| corner | pre-trim Tz (GΩ), σ/mean | fc codes | Tz error after trim, worst (%) | cutoff error after trim, worst (%) | yield |
-|---|---|---|---|---|---|
-| tt (CI run of commit 9896299) | 0.996, 0.23 % | 15–19 | 1.35 | 9.93 | 20 of 20 |
-| ss_cold | 1.091–1.100, 0.24 % | 18–24 | 1.60 | 8.94 | 20 of 20 |
-| ff_hot | 0.892–0.899, 0.24 % | 11–15 | 1.45 | 12.15 | 17 of 20 |
+Runs on the DAC of commit af9dbba (the unit current from a stage of its own, cascoded; the
+drawn core as at commit 5a53b2d), against the first run on commit 9896299:
 
-At ff_hot three samples miss the cutoff's tolerance (11.9, 12.2 and 10.2 %), each at 0 °C and
-3.6 V, with Tz well inside. From 27 °C and 3.3 V the two-point law expected 10.2–10.35 Hz at their
-codes; the checks read 10.20–10.27 Hz at 70 °C and 3.0 V, 10.72–10.79 Hz at 70 °C and 3.6 V and
-11.02–11.22 Hz at 0 °C and 3.6 V. At this corner the cutoff follows the supply by about +5 % from
-3.0 to 3.6 V and rises another 4 % from 70 °C to 0 °C, against +5 % and 2 % at tt, so with a
-code that lands a few per cent high the range no longer fits in ± 10 %. The trim is not recentred
-on these runs; the cause is the cutoff's dependence on the supply (the DAC's mirrors and the
-pseudo-resistor's bias), and the miss stays listed in signoff/pending (trim_cutoff_ff_hot).
+| corner | DAC | pre-trim Tz (GΩ), σ/mean | fc codes | Tz error after trim, worst (%) | cutoff error after trim, worst (%) | yield |
+|---|---|---|---|---|---|---|
+| tt (CI run of commit 9896299) | bias current copied | 0.996, 0.23 % | 15–19 | 1.35 | 9.93 | 20 of 20 |
+| ss_cold | bias current copied | 1.091–1.100, 0.24 % | 18–24 | 1.60 | 8.94 | 20 of 20 |
+| ff_hot | bias current copied | 0.892–0.899, 0.24 % | 11–15 | 1.45 | 12.15 | 17 of 20 |
+| tt | own stage | 0.991–1.000, 0.25 % | 15–19 | 1.90 | 5.27 | 20 of 20 |
+| ss_cold | own stage | 1.089–1.099, 0.26 % | 19–23 | 1.58 | 5.65 | 20 of 20 |
+| ff_hot | own stage | 0.892–0.899, 0.24 % | 12–15 | 1.40 | 5.08 | 20 of 20 |
+
+With the bias current copied, three samples at ff_hot missed the cutoff's tolerance, each at 0 °C
+and 3.6 V, with Tz well inside: samples 6, 11 and 17 (codes 14, 13, 13) read 10.79, 10.72 and
+10.73 Hz at 70 °C and 3.6 V, 11.02, 11.19 and 11.22 Hz at 0 °C and 3.6 V (10.2, 11.9 and 12.2 %)
+and 10.27, 10.20 and 10.21 Hz at 70 °C and 3.0 V. The cutoff followed the supply by about +5 % from
+3.0 to 3.6 V and rose another 1 to 4.5 % from 70 °C to 0 °C (a sample's own weak-inversion
+mismatch, trimmed at 27 °C, grows as 1/T), on top of a code step of up to 7 % at codes 11–15 and the
+two-point estimate's 1–2.5 % below the edge. The supply part came from the bias current
+(docs/failures.md, Cutoff DAC): block runs of bias, DAC and integ at ff_hot put +5.5 % of R2's
++7.1 % (code 17, 3.0 to 3.6 V, 27 °C) in the bias cell's current, +0.9 % in the DAC's mirrors and
++0.2 % in integ's.
+
+With the DAC's own stage the nominal ff_hot trim reads 10.08–10.24 Hz over 0–70 °C and 3.0–3.6 V
+(9.90–10.65 Hz before), and no sample misses. The worst samples: at ff_hot sample 12 (code 13) reads
+10.44, 10.51 and 10.29 Hz (70 °C / 3.6 V, 0 °C / 3.6 V, 70 °C / 3.0 V), sample 17 (code 13) 10.43,
+10.49 and 10.27 Hz, sample 7 (code 14) 10.46, 10.32 and 10.33 Hz; at ss_cold sample 14 (code 19)
+reads 10.45, 10.57 and 10.30 Hz (0 °C / 3.0 V, 0 °C / 3.6 V, 70 °C / 3.0 V), sample 13 (code 21)
+10.46, 10.53 and 10.54 Hz. The supply now moves a sample's cutoff by about 1.5 % over 3.0–3.6 V at
+ff_hot (+4.9 % before); what is left of the spread is the code step, the two-point estimate and the
+samples' own temperature drift. The rows: cutoff_trimmed_mismatch 5.08 % at ff_hot and 5.65 % at
+ss_cold (10 %), transimpedance_trimmed_mismatch_extremes 1.40 % and 1.58 % (5 %), trim_yield 1.0 at
+both. The trim bench at tt over 20 samples (the CI rows, `records/run.sh trim trim tt --samples 20`
+on the same commit, 704 s wall, 1390 CPU-seconds) reads the same yield, 20 of 20, the cutoff within
+5.27 % (9.93 % in the CI run of commit 9896299) and Tz within 1.90 % over the extremes (sample 11 at
+70 °C and 3.0 V; 1.35 % in the CI run of commit 9896299); nominal, the trimmed cutoff stays within 0.91 % over 0–70 °C and 3.0–3.6 V (4.1 % before) and
+Tz within 0.96 %.
 
 ## The model's long records at tt
 
