@@ -12,7 +12,7 @@ draws around them.
 ## Floorplan
 
 The resistor array stands on the left, the trim switches at its n3 end, and A3 above A4 on the
-right, each with its Cc beside its output trunk. The core measures 104,648 µm² (tcore.area_um2).
+right, each with its Cc beside its output trunk. The core measures 105,410 µm² (tcore.area_um2).
 
 The array holds every 125 kΩ unit of the divider in one row of 146 columns at 0.9 µm pitch. The
 143 columns of full units are drawn alike and end on the same two lines, so that each sees the
@@ -30,13 +30,52 @@ same neighbours. From the left:
 | 1 | dummy stack of trim units |
 
 Every dummy has its heads on one Metal1 strip tied to the substrate ring, so LVS drops it. A
-substrate ring on vss runs round the array and both wiring channels. Units that follow each
+substrate ring on vss runs round the array and both wiring channels.
+
+MRb1 and Rb1 (the 84 columns of M and B) stand on an n-well on vref (design review W2). With their
+bodies on the substrate next to iin, MRb1's 1.85 pF along a resistor held at v4 and iin put about
+0.9 pF from the substrate onto iin. The well spans those columns, its edges halfway to the
+neighbouring columns, from 1.4 µm below the bottom heads up through the top channel to an n-tap
+strip where the substrate ring stood; the ring steps out 2 µm, and a Metal3 line takes the tap to
+vref's channel row just right of the array. The kit's rppd rules (Rppd.a–e) say nothing of a well
+underneath, and the kit's KLayout deck passes it. Magic extracts each rppd's third terminal from
+what lies under it, so those 84 units now have their body on vref (the divider's schematic says
+so too, for LVS), and the model's body capacitance of each unit (about 23 fF) goes to vref, which
+iin and v4 follow, not to the substrate. In build/extracted/tcore.spice the wiring capacitance of
+iin is 1.12 fF to vss and 0.70 fF to vref (1.76 and 0.05 fF without the well). The well's own
+junction to the substrate, about 0.93 pF at 1.65 V by the kit's ddnwpsub model for its 75.6 ×
+264 µm, is in no netlist (Magic's rules give no n-well to substrate capacitance); it hangs on vref,
+whose source is low-impedance.
+
+Substrate figure: 10 mV of ac on the macro's vss (vss_src, the ground and substrate pin), the
+signal source's ac at 0, the ac bench's operating point (default codes, Randles source), and
+|vout − vref| over 1 GΩ as the input-referred current. It rises with frequency, so its worst over
+1 Hz–1 kHz is at 1 kHz. A scratch copy of benches/ac.sp, extracted core, at commit af9dbba
+(without the well) and at commit cf83bb5 (with it):
+
+| input-referred current for 10 mV on vss (pA) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| at 1 kHz, no well (commit af9dbba) | 77.1 | 81.9 | 70.7 |
+| at 1 kHz, MRb1 and Rb1 on the well on vref (commit cf83bb5) | 18.2 | 19.8 | 16.1 |
+| at 100 Hz, no well / on the well | 7.69 / 1.83 | 8.50 / 2.06 | 6.89 / 1.62 |
+
+With the well the rest at 1 kHz is A1's and the other cells' own paths to vss. The run with the
+well took its starting point from the run without it (Newton from its nodesets, no stepping): the
+power-up of the small-signal benches does not settle with the well alone (docs/failures.md). Units that follow each
 other in their chain and stand side by side are joined by a Metal1 strap at the heads; any
 other connection takes its own Metal2 row in the channel above or below the array, reached by a
 Metal1 stub from each head. The Ra taps t1 to t4 leave the trim stacks on Metal3.
 
-In each amplifier the input pair is 16 units of 35/6 µm, the two devices interdigitated
-ABBAABBAABBAABBA in their own n-well on the tail, with an n-tap ring on tail. The NMOS mirror,
+In each amplifier the input pair is 16 units of 35/6 µm in their own n-well on the tail, with an
+n-tap ring on tail: M1 (A, the inverting input) and M2 (B) interdigitated ABBAABBA and then the
+mirror image with the devices swapped, BAABBAAB, so that each device's centroid is at the centre
+(units 0, 3, 4, 7, 9, 10, 13 and 14 are M1's, averaging 7.5) and the row ends on M1 at the left
+and on M2 at the right (design review W3: the former ABBAABBAABBAABBA put two of M1's units at the
+ends, 3 µm from the well's edge). A dummy unit stands outside each end, gate, source and drain on
+tail, the well's own node, so it carries nothing and LVS drops it; each end unit now has a unit on
+both sides, and the well's edge is 10 µm from it. The kit's hv PMOS card has no well-proximity
+terms, so no simulation shows what this changes; the records of A3's and A4's offsets
+(docs/records.md, W3) show what 1 mV at either input costs. The NMOS mirror,
 second stage and power-down devices sit in a substrate ring below, the PMOS bias and output
 sources in a vdd well above, and Rz is four 100 µm units in series under the mirror. A3's and
 A4's inverting inputs leave on their own pins, n3_inn and n4_inn, which the top level joins to
@@ -44,10 +83,11 @@ n3 and n4.
 
 ## Sign-off
 
-`signoff run signoff/tcore.toml` passes: zero DRC errors in the kit's deck, an LVS match (203
-devices, 18 ports), capacitance extraction, and the core's current gain i(iin)/i(vx) against
-1/400 at 250 Hz (benches/blocks/tcore_gain.sp) within 1 % at every corner. The planted fault
-tests/faults/attenuator_unit_on_3r.patch is caught by LVS.
+`signoff run signoff/tcore.toml` passes (commit cf83bb5): zero DRC errors in the kit's deck, an
+LVS match (18 ports; the array's dummies and the four pair dummies drop out, 278 devices in the
+extracted netlist against 274 before the pair dummies), capacitance extraction, and the core's
+current gain i(iin)/i(vx) against 1/400 at 250 Hz (benches/blocks/tcore_gain.sp) within 1 % at
+every corner. The planted fault tests/faults/attenuator_unit_on_3r.patch is caught by LVS.
 
 | figure (extracted core) | tt | ss_cold | ff_hot |
 |---|---|---|---|
