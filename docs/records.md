@@ -16,6 +16,7 @@ with ngspice on one thread a run; `JOBS` sets the parallel runs of one target's 
 | `make dr2` | function at ss_cold with 0.9 nA of DC | 264 | 264 |
 | `make dr3` | shift at tt, ss_cold and ff_hot | 1375 | 1351 |
 | `make dr11` | recovery and recovery_fast at tt and ss_cold, recovery_fast_2ms at ss_cold | 2627 | 2610 |
+| `make w3` | offset_n3_dc, offset_n4_dc, offset_n3_settle and offset_n4_settle at ss_cold (the circuit of commit 7fe0dcf) | 269 | 450 |
 | `make trim-corners` | trim over 20 samples, its six temperature and supply runs and the nominal, at ss_cold and at ff_hot, one corner at a time on two cores (commit af9dbba) | 1507 | 2958 |
 | `make model-records` | model at tt, then the model's linearity sweep and noise table (commit 9896299) | 41 | 41 |
 
@@ -123,6 +124,35 @@ takes 94 ms at tt and 126 ms at ss_cold. A 1 ms fast window recovers tt in 9.5 m
 vout is still at the rail when the window closes, and the 10 Hz loop then takes 59 ms. A 2 ms
 window recovers ss_cold in 2.2 ms. Each run takes 510 to 550 s.
 
+
+## W3: A3's and A4's input offsets
+
+Design review W3 asked what a same-sign offset of A3 or A4 costs, since the pair rows' ends sat
+on one device next to the well's edge (the rows now end on both devices, with dummies:
+docs/layout.md). `make w3` runs the dc bench and the wake with ±0.9 nA of leakage (the settle
+deck) at ss_cold with 1 mV in series with A3's inverting input or with A4's. The source belongs to
+the run, not to the design: `python3 -m vitrim.records offset n3|n4 dc|settle` reads the top
+level with tcore's n3_inn (n4_inn) port moved to its own net and joins it to n3 (n4) through a
+1 mV source, v(n3_inn) = v(n3) + 1 mV (the way the stability bench breaks those loops), then runs
+the bench's own deck through that top level. The circuit is that of commit 7fe0dcf (the new pair
+rows, the well under MRb1 not yet drawn; see docs/failures.md for why), extracted core, no
+mismatch samples. Rows in records/vitrim.toml hold the locked rows' limits.
+
+| ss_cold | no planted offset | 1 mV at n3_inn | 1 mV at n4_inn | limit |
+|---|---|---|---|---|
+| vout − vref at 0 nA (mV) | 0.083 | 0.078 | 0.092 | |
+| vx − vref at 0 nA (mV) | −2.7 | −8.7 | +27.3 | |
+| vx at +0.9 / −0.9 nA (V from vref) | −0.249 / +0.244 | −0.255 / +0.238 | −0.219 / +0.274 | |
+| output move for ±0.9 nA (mV) | 0.061 | 0.030 | 0.084 | ≤ 20 |
+| settling from enable, +0.9 / −0.9 nA (ms) | 1.22 / 1.20 | 1.24 / 1.19 | 1.16 / 1.28 | ≤ 2 |
+| \|vout − vref\| 2 ms after enable, +0.9 / −0.9 nA (mV) | 2.25 / 1.20 | 2.31 / 1.13 | 1.92 / 1.53 | ≤ 10 |
+
+The DC loop takes the offset into vx as the core's ratios say: with 1 mV at n3_inn no current may
+leave the chain, so Rb2 carries 1 mV / 125 kΩ and Ra the same, and vx moves by 1 mV + 8 nA ×
+625 kΩ = 6 mV; with 1 mV at n4_inn Rb1 carries 2 nA, v3 moves by 1 mV + 2 nA × 2.5 MΩ = 6 mV, and vx
+by 6 mV × 625/125 = 30 mV, about an eighth of the 0.25 V that 0.9 nA of leakage takes. vout and the
+wake barely move. (The columns without an offset: the dc bench on the same circuit; the settle
+bench on commit cf83bb5, whose drawn core differs only by the well, which the wake does not feel.)
 
 ## The production trim over mismatch at ss_cold and ff_hot
 
