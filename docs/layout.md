@@ -103,6 +103,22 @@ commit ee55c80 (no mismatch samples), against the schematic core at tt on an ear
 | A3 loop margin, stb (°) | 84.7 | 87.5 | 80.9 | 85.4 |
 | A4 loop margin, stb (°) | 63.3 | 67.3 | 58.4 | 64.2 |
 
+The same benches after the new pair rows and the well (no mismatch samples, extracted core). On
+commit cf83bb5 and later the benches that start from a power-up do not run until A1's pair well
+leaves vdd (design review W1, another cell's change; docs/failures.md), so the well's column is a
+scratch copy of commit a895b54 with only that change made to ota_in (M1 and M2 with their bodies on
+tail). The pair rows' column is commit 7fe0dcf (pair rows drawn, no well, A1 as it is):
+
+| figure | pair rows, commit 7fe0dcf (tt, ss_cold, ff_hot) | with the well and A1's pair well on tail, scratch (tt, ss_cold, ff_hot) |
+|---|---|---|
+| upper −3 dB edge, ac (Hz) | 2037, 1708, 2441 | 2016, 1698, 2401 |
+| input noise, noise (pA rms) | 3.52, 3.45, 3.68 | 3.62, 3.54, 3.80 |
+| output move for ±0.9 nA, dc (mV) | 0.090, 0.061, 0.026 | 0.095, 0.104, 0.102 |
+| A3, A4 loop margin, stb (°) | 84.6, 63.2; 87.4, 67.2; 80.8, 58.4 | 84.6, 63.2; 87.4, 67.2; 80.8, 58.4 |
+| TIA loop, fast held, electrode open with pre, stb (°) | 60.9, 58.0, 58.3; 62.5, 60.0, 58.2; 59.2, 55.8, 56.5 | 60.2, 56.8, 61.8; 61.9, 59.1, 61.6; 58.3, 54.2, 60.0 |
+| integrator, buffer, stb (°) | 63.7, 66.5; 65.5, 70.5; 61.4, 61.8 | 63.7, 66.6; 65.5, 70.5; 61.4, 61.8 |
+| 10 mV on vss, input-referred at 1 kHz (pA) | 77.1, 81.9, 70.7 (commit af9dbba) | 18.4, 20.0, 16.4 |
+
 Two parasitics are not what the silicon has. Magic's extraction rules give no n-well to
 substrate capacitance, so the pair's well on tail (about 0.4 pF, once an estimate in the
 schematic) is in neither netlist. They also count poly over the gate area as poly-to-well
