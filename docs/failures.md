@@ -272,9 +272,11 @@ and the dc and ac results there are the circuit's. The settle bench, whose wake 
 ramp with en low, is unchanged (0.64, 0.65, 0.60 ms; with ±0.9 nA at most 1.11, 1.22, 1.22 ms).
 Runs on scratch copies: A1's pair well moved to its tail alone (W1, the well under MRb1 not drawn)
 fails the same way at all three corners (iin now lags vref through MRb1), and both together power
-up at all three (ac bench: 2016, 1698 and 2401 Hz). So this well and W1's lands together; on this
+up at all three (ac bench: 2016, 1698 and 2401 Hz). So this well and W1's land together; on this
 branch alone the benches that start from a power-up (ac, noise, stb, dc, cutoff, trim, model) do
-not run.
+not run (the cutoff bench at tt on commit a895b54 stops the same way). The supply bench's enable
+without pre shows it too: its enabled current at tt reads 55.5 µA on commit cf83bb5 (41.5 µA
+without the well), taken while the output sits at a rail, and 41.4 µA with A1's pair well on tail.
 
 ## Crossings and long review runs
 
@@ -340,7 +342,12 @@ af9dbba): code 0 at ff_hot 0.769 Hz at 3.0 V and 0.788 Hz at 3.6 V (+2.4 %, was 
 215.3 and 216.3 Hz (+0.5 %, was +4.6 %); nominal code 0 / 255 at tt 0.586 Hz / 166.2 Hz, ss_cold
 0.470 / 131.6 Hz, ff_hot 0.788 / 216.3 Hz (before 0.58 / 167, 0.46 / 129, 0.80 / 221). Six
 mismatch samples: code 255 at ss_cold 125.5–136.8 Hz, code 0 at ff_hot 0.765–0.806 Hz. The stage
-adds about 0.25 µA at tt.
+adds about 0.25 µA at tt (supply bench, enabled: 41.47 µA against 41.21 µA). After en falls the
+stage's gates (Mnb alone is 1280 µm²) discharge through their own diodes, a current that falls as
+1/t, so 0.4–0.5 ms later the macro still draws 2.36 nA at tt (0.09 nA before); the power-down
+current before any enable is unchanged (0.19 nA at tt). On commit cf83bb5 the powerdown_current row
+(worst of before and after, ≤ 50 nA at 70 °C) reads 3.69, 3.40 and 6.31 nA (tt, ss_cold, ff_hot;
+0.70, 0.47 and 3.05 before).
 
 **The well diodes broke the dc bench's operating point (V3, not fixed).** The kit's n-well to
 substrate junction (ddnwpsub, inside the isolbox model) has no xschem symbol and the sign-off's
