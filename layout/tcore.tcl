@@ -12,29 +12,40 @@ source [file join [file dirname [info script]] draw.tcl]
 # Rz. Cc stands on the left beside the output trunk. Local origin: the first pair unit.
 load ota
 
-# input pair: 16 units of 35/6, M1 (A) and M2 (B) interdigitated about the centre
-set pattern ABBAABBAABBAABBA
-for {set i 0} {$i < 16} {incr i} {
+# input pair: 16 units of 35/6, M1 (A) and M2 (B), interdigitated ABBAABBA then its mirror with
+# the devices swapped, BAABBAAB: each centroid at the centre (units 7.5 on average), and the row
+# ends on M1 at the left and on M2 at the right, so an edge shift falls on both devices alike
+# (design review W3). A dummy unit D stands outside each end, gate, source and drain on tail (its
+# own well's node), so it carries nothing and LVS drops it.
+set pattern DABBAABBABAABBAABD
+for {set i -1} {$i < 17} {incr i} {
     set x [expr {7.0 * $i}]
+    set kind [string index $pattern [expr {$i + 1}]]
     mos sg13_hv_pmos U$i $x 0 w 35 l 6 nf 1
     stack [expr {$x + 3.19}] 8 1 2 bare
-    if {[string index $pattern $i] eq "A"} {
+    if {$kind eq "A"} {
         stack [expr {$x - 3.19}] 0 1 2 bare
         stack $x [gate $x 17.64 1] 1 2 bare
-    } else {
+    } elseif {$kind eq "B"} {
         stack [expr {$x - 3.19}] -8 1 2 bare
         stack $x [gate $x -17.64 -1] 1 2 bare
+    } else {
+        # dummy: drain up to the tail line too, the gate pad strapped to the source strip in metal1
+        stack [expr {$x - 3.19}] 8 1 2 bare
+        gate $x 17.64 1
+        rect m1 [expr {$x - 0.25}] 17.64 [expr {$x + 3.29}] 17.94
+        rect m1 [expr {$x + 3.09}] 16.5 [expr {$x + 3.29}] 17.94
     }
 }
-hline m2 -5 110 8 0.8
-hline m2 -3.5 109 0 0.8
-hline m2 -3.5 109 -8 0.8
+hline m2 -12 117 8 0.8
+hline m2 -3.5 102.2 0 0.8
+hline m2 -3.5 102.2 -8 0.8
 hline m2 -2 118 17.79 0.4
 hline m2 -2 118 -17.79 0.4
-ring -5 -20 110 20 hvnsd hvnsc
-rect nwell -5.92 -20.92 110.92 20.92
-stack -5 8 1 2
-stack 110 8 1 2
+ring -12 -20 117 20 hvnsd hvnsc
+rect nwell -12.92 -20.92 117.92 20.92
+stack -12 8 1 2
+stack 117 8 1 2
 
 # PMOS on vdd: sources up to the ring, the rest up to the channel above the well
 mos sg13_hv_pmos MB 8 34 w 4 l 4 nf 1
@@ -109,7 +120,6 @@ stack 0.6 -31.5 1 4
 stack 0.6 -8 2 4
 stack 0.6 -34.0 3 4
 vline m4 0.6 -48 -8 0.4
-hline m2 110 112.5 8 0.8
 stack 112.5 8 2 4
 stack 112.5 46.4 3 4
 vline m4 112.5 8 46.4 0.4
@@ -323,6 +333,17 @@ foreach end {top bottom} {
     set ring_y($end) [row_y $end [expr {$index + 1}]]
 }
 
+# MRb1 and Rb1 stand on an n-well on vref (design review W2): with the resistor bodies on the
+# substrate, MRb1's 1.85 pF to it acted on iin. The well spans every M and B column, from below the
+# bottom heads to an n-tap strip above the top channel, where the substrate ring stood (the ring
+# moves out by the well's tap enclosure and spacing); metal3 takes the tap to vref's channel row
+# beyond the array's right edge. Every M and B unit sits alike on the well, so MRb1/Rb1 still match.
+set wcols [lsearch -all -regexp [split $columns {}] {^[MB]$}]
+set well_x1 [expr {[x_of [lindex $wcols 0]] - $pitch / 2}]
+set well_x2 [expr {[x_of [lindex $wcols end]] + $pitch / 2}]
+set tap_y $ring_y(top)
+set ring_y(top) [expr {$tap_y + 2.0}]
+
 # stacked columns: facing heads joined in metal1; the taps leave on metal3.
 # T: t4 above the piece. U from the top: 2s, t3, 4s, t2, 2s, t1, s.
 set tapnames {T,1 t4 U,7 t3 U,3 t2 U,1 t1}
@@ -354,6 +375,18 @@ for {set col 0} {$col <= $last} {incr col} {
 
 # substrate ring around the array, on vss
 ring $ring_x1 $ring_y(bottom) $ring_x2 $ring_y(top) psd psc
+
+# the well under MRb1 and Rb1, its tap, and the tap to vref's row
+rect nwell $well_x1 [expr {-$head - 1.4}] $well_x2 [expr {$tap_y + 0.92}]
+foreach {layer half} {nsd 0.3 nsc 0.1 m1 0.3} {
+    rect $layer [expr {$well_x1 + 0.92 - $half}] [expr {$tap_y - $half}] [expr {$well_x2 - 0.92 + $half}] [expr {$tap_y + $half}]
+}
+set x [expr {$exit_x + 1.5}]
+lassign [lindex [dict get $ends vref] 0] - vref_y
+stack [expr {$well_x2 - 1.0}] $tap_y 1 3
+track [expr {$well_x2 - 1.0}] $x $tap_y
+vline m3 $x $vref_y $tap_y
+stack $x $vref_y 2 3
 
 # ---- the core: the array, the trim switches at its n3 end, A3 above A4 ----
 proc end_y {net} {return [lindex [dict get $::ends $net] 0 1]}
