@@ -102,11 +102,13 @@ crossings: all
 # DR1: A1's own offset over mismatch, then the wake with it forced to the budget's 3 sigma
 # (0.45 mV) and to the 3 sigma measured over 300 samples (0.49 mV), both signs; dc and settle
 # over their rows' mismatch samples at ss_cold, settle over 10 samples at ff_hot
+# (a1_offset and settle_offset alter A1's device under inp by name, which only the schematic has,
+# so they run on the schematic netlists)
 dr1: all
-	records/run.sh dr1 a1_offset tt --samples 300
-	records/run.sh dr1 a1_offset ss_cold --samples 300
-	records/run.sh dr1 settle_offset tt --samples 0 --at dvt1=0,0.45m,-0.45m,0.49m,-0.49m
-	records/run.sh dr1 settle_offset ss_cold --samples 0 --at dvt1=0,0.45m,-0.45m,0.49m,-0.49m
+	records/run.sh dr1 a1_offset tt --samples 300 --schematic
+	records/run.sh dr1 a1_offset ss_cold --samples 300 --schematic
+	records/run.sh dr1 settle_offset tt --samples 0 --schematic --at dvt1=0,0.45m,-0.45m,0.49m,-0.49m
+	records/run.sh dr1 settle_offset ss_cold --samples 0 --schematic --at dvt1=0,0.45m,-0.45m,0.49m,-0.49m
 	records/run.sh dr1 dc ss_cold --samples 20
 	records/run.sh dr1 settle ss_cold --samples 10
 	records/run.sh dr1 settle ff_hot --samples 10
