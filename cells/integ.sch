@@ -6,8 +6,11 @@ V {}
 S {}
 E {}
 T {integ: C2 = 10 pF (y to vx) and R2 = pseudo-resistor (y to vref), four equal stages in series.
-Stage i: Ma, Mb back to back; their common n-well and common gate both hang on the stage's own middle node m,
-so each stage is I = I0 tanh(V/2UT): odd (no rectification), four stages make it linear to ~7 % at +-0.1 V.
+Stage i: Ma, Mb back to back about the stage's middle node m, common gate g, so each stage is I = I0 tanh(V/2UT):
+odd (no rectification), four stages make it linear to ~7 % at +-0.1 V. Wells: every p+ on y, m1-m4 and a1-a3 sits in
+a well on vref, where each node of R2 rests at DC, so its junction is at zero bias and the well's own junction to the
+substrate leaks into vref, not into a gigaohm node. Ma, Mb and D share that well: the bulk term then cancels
+between the pair and its replica (EKV: one pinch-off voltage Vp(g - vref) for all three).
 Gate g = m - Vsg(D): F (PMOS follower, gain 1, well at u) lifts m by Vsg(F); G (copy of F, same current)
 drops it back; D (22x replica of Ma) drops it by its own Vsg at ~I_ctl/4. I0 ~ I_ctl/73, R2 = 8 UT / I0.
 I_ctl is sunk from ictl by the DAC; Mr0 mirrors it (1/2 to each stage, split between F and G by the
@@ -51,15 +54,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=Ma1 l=4u w=4u ng=1 m=1 model=sg1
 C {lab_pin.sym} 20 -530 0 0 {name=l15 lab=m1}
 C {lab_pin.sym} -20 -500 0 0 {name=l16 lab=g1}
 C {lab_pin.sym} 20 -470 0 0 {name=l17 lab=y}
-C {lab_pin.sym} 20 -500 0 0 {name=l18 lab=m1}
+C {lab_pin.sym} 20 -500 0 0 {name=l18 lab=vref}
 T {pseudo-R half, W/L 1 (weak inversion up to the fast
 current); 16 um2: Ma/Mb mismatch sets the residual
-rectification; well on its own middle node m1} 40 -600 0 0 0.2 0.2 {}
+rectification; well on vref (with Mb and D)} 40 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=Mb1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 0 {name=l19 lab=m1}
 C {lab_pin.sym} 280 -500 0 0 {name=l20 lab=g1}
 C {lab_pin.sym} 320 -470 0 0 {name=l21 lab=a1}
-C {lab_pin.sym} 320 -500 0 0 {name=l22 lab=m1}
+C {lab_pin.sym} 320 -500 0 0 {name=l22 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -500 0 0 {name=Ms1 l=12u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 580 -500 0 0 {name=l24 lab=ictl}
@@ -96,28 +99,29 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -500 0 0 {name=Md1 l=4u w=88u ng=22 m=1 mode
 C {lab_pin.sym} 2120 -530 0 0 {name=l43 lab=w1}
 C {lab_pin.sym} 2080 -500 0 0 {name=l44 lab=g1}
 C {lab_pin.sym} 2120 -470 0 0 {name=l45 lab=g1}
-C {lab_pin.sym} 2120 -500 0 0 {name=l46 lab=w1}
+C {lab_pin.sym} 2120 -500 0 0 {name=l46 lab=vref}
 T {D: replica, 22 x Ma; sets the value of R2
-(f_L trim: this W)} 2140 -570 0 0 0.2 0.2 {}
+(f_L trim: this W); well on vref as Ma, Mb} 2140 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -500 0 0 {name=Mz1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -530 0 0 {name=l47 lab=m1}
 C {lab_pin.sym} 2380 -500 0 0 {name=l48 lab=en_h}
 C {lab_pin.sym} 2420 -470 0 0 {name=l49 lab=g1}
-C {lab_pin.sym} 2420 -500 0 0 {name=l50 lab=m1}
+C {lab_pin.sym} 2420 -500 0 0 {name=l50 lab=vref}
 T {power-down: g1 to m1 (Vsg = 0, pseudo-R off), so at wake
 R2 starts high and C2 keeps its zero charge while A2
-starts up; well on m1: ~0 V on its junctions when off} 2440 -590 0 0 0.2 0.2 {}
+starts up; well on vref: its p+ on m1 at 0 V, and its
+drain's GIDL (gate at vdd) goes to vref, not to m1} 2440 -590 0 0 0.2 0.2 {}
 T {stage 2: a1 - a2 (same sizes as stage 1)} -300 -220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=Ma2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l51 lab=m2}
 C {lab_pin.sym} -20 -100 0 0 {name=l52 lab=g2}
 C {lab_pin.sym} 20 -70 0 0 {name=l53 lab=a1}
-C {lab_pin.sym} 20 -100 0 0 {name=l54 lab=m2}
+C {lab_pin.sym} 20 -100 0 0 {name=l54 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=Mb2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l55 lab=m2}
 C {lab_pin.sym} 280 -100 0 0 {name=l56 lab=g2}
 C {lab_pin.sym} 320 -70 0 0 {name=l57 lab=a2}
-C {lab_pin.sym} 320 -100 0 0 {name=l58 lab=m2}
+C {lab_pin.sym} 320 -100 0 0 {name=l58 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=Ms2 l=12u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l60 lab=ictl}
@@ -147,23 +151,23 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -100 0 0 {name=Md2 l=4u w=88u ng=22 m=1 mode
 C {lab_pin.sym} 2120 -130 0 0 {name=l79 lab=w2}
 C {lab_pin.sym} 2080 -100 0 0 {name=l80 lab=g2}
 C {lab_pin.sym} 2120 -70 0 0 {name=l81 lab=g2}
-C {lab_pin.sym} 2120 -100 0 0 {name=l82 lab=w2}
+C {lab_pin.sym} 2120 -100 0 0 {name=l82 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=Mz2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 0 {name=l83 lab=m2}
 C {lab_pin.sym} 2380 -100 0 0 {name=l84 lab=en_h}
 C {lab_pin.sym} 2420 -70 0 0 {name=l85 lab=g2}
-C {lab_pin.sym} 2420 -100 0 0 {name=l86 lab=m2}
+C {lab_pin.sym} 2420 -100 0 0 {name=l86 lab=vref}
 T {stage 3: a2 - a3 (same sizes as stage 1)} -300 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Ma3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l87 lab=m3}
 C {lab_pin.sym} -20 300 0 0 {name=l88 lab=g3}
 C {lab_pin.sym} 20 330 0 0 {name=l89 lab=a2}
-C {lab_pin.sym} 20 300 0 0 {name=l90 lab=m3}
+C {lab_pin.sym} 20 300 0 0 {name=l90 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=Mb3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l91 lab=m3}
 C {lab_pin.sym} 280 300 0 0 {name=l92 lab=g3}
 C {lab_pin.sym} 320 330 0 0 {name=l93 lab=a3}
-C {lab_pin.sym} 320 300 0 0 {name=l94 lab=m3}
+C {lab_pin.sym} 320 300 0 0 {name=l94 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=Ms3 l=12u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l96 lab=ictl}
@@ -193,23 +197,23 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=Md3 l=4u w=88u ng=22 m=1 model
 C {lab_pin.sym} 2120 270 0 0 {name=l115 lab=w3}
 C {lab_pin.sym} 2080 300 0 0 {name=l116 lab=g3}
 C {lab_pin.sym} 2120 330 0 0 {name=l117 lab=g3}
-C {lab_pin.sym} 2120 300 0 0 {name=l118 lab=w3}
+C {lab_pin.sym} 2120 300 0 0 {name=l118 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=Mz3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l119 lab=m3}
 C {lab_pin.sym} 2380 300 0 0 {name=l120 lab=en_h}
 C {lab_pin.sym} 2420 330 0 0 {name=l121 lab=g3}
-C {lab_pin.sym} 2420 300 0 0 {name=l122 lab=m3}
+C {lab_pin.sym} 2420 300 0 0 {name=l122 lab=vref}
 T {stage 4: a3 - vref (same sizes as stage 1)} -300 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=Ma4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l123 lab=m4}
 C {lab_pin.sym} -20 700 0 0 {name=l124 lab=g4}
 C {lab_pin.sym} 20 730 0 0 {name=l125 lab=a3}
-C {lab_pin.sym} 20 700 0 0 {name=l126 lab=m4}
+C {lab_pin.sym} 20 700 0 0 {name=l126 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 700 0 0 {name=Mb4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=l127 lab=m4}
 C {lab_pin.sym} 280 700 0 0 {name=l128 lab=g4}
 C {lab_pin.sym} 320 730 0 0 {name=l129 lab=vref}
-C {lab_pin.sym} 320 700 0 0 {name=l130 lab=m4}
+C {lab_pin.sym} 320 700 0 0 {name=l130 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=Ms4 l=12u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 580 700 0 0 {name=l132 lab=ictl}
@@ -239,12 +243,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2100 700 0 0 {name=Md4 l=4u w=88u ng=22 m=1 model
 C {lab_pin.sym} 2120 670 0 0 {name=l151 lab=w4}
 C {lab_pin.sym} 2080 700 0 0 {name=l152 lab=g4}
 C {lab_pin.sym} 2120 730 0 0 {name=l153 lab=g4}
-C {lab_pin.sym} 2120 700 0 0 {name=l154 lab=w4}
+C {lab_pin.sym} 2120 700 0 0 {name=l154 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 700 0 0 {name=Mz4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 0 {name=l155 lab=m4}
 C {lab_pin.sym} 2380 700 0 0 {name=l156 lab=en_h}
 C {lab_pin.sym} 2420 730 0 0 {name=l157 lab=g4}
-C {lab_pin.sym} 2420 700 0 0 {name=l158 lab=m4}
+C {lab_pin.sym} 2420 700 0 0 {name=l158 lab=vref}
 T {power-down clamps and pull-ups} -300 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=Mcy l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l159 lab=vref}
@@ -297,25 +301,25 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=Mcm1 l=1u w=1u ng=1 m=1 model=sg
 C {lab_pin.sym} 20 1370 0 0 {name=l181 lab=vref}
 C {lab_pin.sym} -20 1400 0 0 {name=l182 lab=en_h}
 C {lab_pin.sym} 20 1430 0 0 {name=l183 lab=m1}
-C {lab_pin.sym} 20 1400 0 0 {name=l184 lab=m1}
-T {m1 to vref, well on m1} 40 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1400 0 0 {name=l184 lab=vref}
+T {m1 to vref, well on vref} 40 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=Mcm2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 0 {name=l185 lab=vref}
 C {lab_pin.sym} 280 1400 0 0 {name=l186 lab=en_h}
 C {lab_pin.sym} 320 1430 0 0 {name=l187 lab=m2}
-C {lab_pin.sym} 320 1400 0 0 {name=l188 lab=m2}
+C {lab_pin.sym} 320 1400 0 0 {name=l188 lab=vref}
 T {m2 to vref} 340 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=Mcm3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l189 lab=vref}
 C {lab_pin.sym} 580 1400 0 0 {name=l190 lab=en_h}
 C {lab_pin.sym} 620 1430 0 0 {name=l191 lab=m3}
-C {lab_pin.sym} 620 1400 0 0 {name=l192 lab=m3}
+C {lab_pin.sym} 620 1400 0 0 {name=l192 lab=vref}
 T {m3 to vref} 640 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1400 0 0 {name=Mcm4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 0 {name=l193 lab=vref}
 C {lab_pin.sym} 880 1400 0 0 {name=l194 lab=en_h}
 C {lab_pin.sym} 920 1430 0 0 {name=l195 lab=m4}
-C {lab_pin.sym} 920 1400 0 0 {name=l196 lab=m4}
+C {lab_pin.sym} 920 1400 0 0 {name=l196 lab=vref}
 T {m4 to vref} 940 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=Mca1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 0 {name=l197 lab=vref}
