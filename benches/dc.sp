@@ -1,4 +1,9 @@
 vitrim dc: output and vx at one DC electrode leakage (idc) through the Randles source (.op)
+* The settled offset (vout - vref at idc = 0, at fc codes 0 and 17 at 70 C) is read from the same
+* .op. gmin is lowered to 1e-14 for it: ngspice puts gmin across the junctions of its own diode
+* models (1 pS at the default, far above a well's true leakage); the kit's MOS (PSP) and rppd
+* (r3_cmc) models compute their junction currents themselves and take no gmin, so their junctions
+* leak as the kit models them either way.
 .param tzcode=8 fccode=17 mode_en=1 mode_pre=0 mode_fast=0 idc=0
 .include benches/include/supplies.sp
 .include benches/include/randles.sp
@@ -8,6 +13,7 @@ vitrim dc: output and vx at one DC electrode leakage (idc) through the Randles s
 isig vref iin dc {idc}
 
 .control
+option gmin=1e-14
 op
 let vout_mv = 1000*(v(vout) - v(vref))
 let vx_v = v(xdut.vx) - v(vref)

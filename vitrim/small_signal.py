@@ -47,18 +47,24 @@ def run(bench):
             output = opstart.simulate(header, netlist, folder, f"cutoff_{code}", deck, {"fccode": code}, start=starts[code])
             print(f"{name} = {figure(output, 'fl_hz'):.6g}")
     else:
-        # the deck's fc code (17, the 10 Hz default) unless the run sets one (--at fccode=0,17)
-        code = os.environ.get("SIGNOFF_FCCODE", os.environ.get("SIGNOFF_fccode"))
-        params = {"fccode": int(float(code))} if code else {}
-        moved = {}
-        start = opstart.power_up(header, netlist, folder, "dc", deck, params)
-        for name, current in DC_INPUTS.items():
-            output = opstart.simulate(header, netlist, folder, f"dc_{name}", deck, {**params, "idc": current}, start=start)
-            moved[name] = figure(output, "vout_mv")
-            print(f"vx_{name}_v = {figure(output, 'vx_v'):.6g}")
-        print(f"offset_mv = {moved['zero']:.6g}")
-        for name, value in dc_shifts(moved["zero"], moved["pos"], moved["neg"]).items():
-            print(f"{name} = {value:.6g}")
+        dc(header, netlist, folder, deck)
+
+
+def dc(header, netlist, folder, deck):
+    """The dc bench: the .op at 0 and +/-0.9 nA from one power-up, at the deck's fc code (17, the
+    10 Hz default) unless the run sets one (--at fccode=0,17). offset_mv, vout - vref at 0 nA, is
+    the settled offset (row settled_offset at 70 C); shift_mv the larger move (dc_rejection)."""
+    code = os.environ.get("SIGNOFF_FCCODE", os.environ.get("SIGNOFF_fccode"))
+    params = {"fccode": int(float(code))} if code else {}
+    moved = {}
+    start = opstart.power_up(header, netlist, folder, "dc", deck, params)
+    for name, current in DC_INPUTS.items():
+        output = opstart.simulate(header, netlist, folder, f"dc_{name}", deck, {**params, "idc": current}, start=start)
+        moved[name] = figure(output, "vout_mv")
+        print(f"vx_{name}_v = {figure(output, 'vx_v'):.6g}")
+    print(f"offset_mv = {moved['zero']:.6g}")
+    for name, value in dc_shifts(moved["zero"], moved["pos"], moved["neg"]).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
