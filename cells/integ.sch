@@ -274,14 +274,6 @@ C {lab_pin.sym} 880 1100 0 0 {name=l172 lab=en_h}
 C {lab_pin.sym} 920 1130 0 0 {name=l173 lab=ictl}
 C {lab_pin.sym} 920 1100 0 0 {name=l174 lab=vdd}
 T {mirror gate ictl to vdd} 940 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1100 0 0 {name=Cwy m=1 value=10f}
-C {lab_pin.sym} 1500 1070 0 0 {name=l175 lab=y}
-C {lab_pin.sym} 1500 1130 0 0 {name=l176 lab=vss}
-T {wire estimate: y to A2 inn} 1520 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1100 0 0 {name=Cwx m=1 value=20f}
-C {lab_pin.sym} 1800 1070 0 0 {name=l177 lab=vx}
-C {lab_pin.sym} 1800 1130 0 0 {name=l178 lab=vss}
-T {wire estimate: vx} 1820 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1100 0 0 {name=Mrst l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1070 0 0 {name=l250 lab=vx}
 C {lab_pin.sym} 2380 1100 0 0 {name=l251 lab=pre_hb}
@@ -291,10 +283,6 @@ T {C2 reset while pre (pre_hb = 0): A2 follows va and C2 leaves pre empty.
 Without it C2 kept ~130 mV from the wake transient, which drove 0.5 nA
 into iin at the end of pre (vout -0.48 V) and left fast mode too short.
 ~35 kOhm on; small for a ~2 fC kick; well on vref as Mcy (leakage into y)} 2440 1010 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1100 0 0 {name=Cwc m=1 value=10f}
-C {lab_pin.sym} 2100 1070 0 0 {name=l179 lab=ictl}
-C {lab_pin.sym} 2100 1130 0 0 {name=l180 lab=vss}
-T {wire estimate: ictl from the DAC} 2120 1040 0 0 0.2 0.2 {}
 T {power-down clamps of the chain's inner nodes (middles m1..m4, links a1..a3) to vref: at wake every node of R2
 starts at its equilibrium (vref) with R2 off, so no charge reaches y. Off: gate at vdd, ~0 V on each junction.} -300 1280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=Mcm1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -381,10 +369,11 @@ C {lab_pin.sym} 1820 1670 0 0 {name=l233 lab=g4}
 C {lab_pin.sym} 1780 1700 0 0 {name=l234 lab=nref}
 C {lab_pin.sym} 1820 1730 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1820 1700 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2100 1700 0 0 {name=Ck model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1700 0 0 {name=Ck model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1670 0 0 {name=l254 lab=y}
-C {lab_pin.sym} 2100 1730 0 0 {name=l255 lab=nref}
-T {Ck ~60 fF, fast-end kick cancel: when fast ends every gate g rises against
-its m by dVsg(D) (~n UT ln 60) and the chain puts ~11 fC into y (1.1 mV on C2,
-4 mV at vout); nref falls by its own log step (~0.18 V) and takes it back.
-Both steps go as n UT ln(I_fast/I_ctl). 0.6 % of C2 on y (Tz)} 2140 1610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 1730 0 0 {name=l255 lab=ictl}
+T {Ck ~37 fF from y to ictl, fast-end kick cancel: when fast ends I_ctl falls ~60x; each follower's u falls by
+dVsg(F) at once and pulls its m down (F's gate, the m-u wiring), while the gates g rise against m only as fast
+as D's gate charge lets them, so the chain drains a net negative charge into y (~2.9 mV at vout at tt, extracted,
+without Ck). ictl (the Mr0 diode) rises by its own log step (~0.22 V at tt) at the same moment and Ck gives the
+charge back. Both steps go as n UT ln(I_fast/I_ctl). 0.4 % of C2 on y (Tz)} 2140 1610 0 0 0.2 0.2 {}
