@@ -3,7 +3,9 @@ vitrim dc: output and vx at one DC electrode leakage (idc) through the Randles s
 * .op. gmin is lowered to 1e-14 for it: ngspice puts gmin across the junctions of its own diode
 * models (1 pS at the default, far above a well's true leakage); the kit's MOS (PSP) and rppd
 * (r3_cmc) models compute their junction currents themselves and take no gmin, so their junctions
-* leak as the kit models them either way.
+* leak as the kit models them either way. At code 0 (R2 near 22 GOhm, 45 GOhm at 70 C) the .op
+* resolves y only to a few hundred uV, about 1 mV at vout: the linear solver's pivot threshold
+* moves it by that much (docs/failures.md); at code 17 to about 0.05 mV.
 .param tzcode=8 fccode=17 mode_en=1 mode_pre=0 mode_fast=0 idc=0
 .include benches/include/supplies.sp
 .include benches/include/randles.sp
