@@ -246,6 +246,24 @@ trim inverters carry their terminals sideways on Metal1 first.
 crossed the t3 and t4 trunks where they had their vias, and LVS found t2, t3 and t4 as one net.
 The switch rows now sit above every tap line.
 
+## Drawn integrator (integ)
+
+**A metal3 track stopped short of its via.** In the first layout/integ.tcl the enb track in the
+NMOS row ran from Mpn's gate to the enb trunk and ended 0.35 µm short of Mcxn's gate via beyond the
+trunk, so the via had only its own bare cut (the kit's deck: M3.c1, M3.d and M3.b at one point).
+The track now runs on to that via; the kit's deck reads zero errors.
+
+**The cutoff moved up 7 to 9 % with the wells on vref.** The keeper's current unbalances F and G,
+so D's source w sits about 5 mV below m (dc bench, ff_hot, code 0). With D's well on w and the
+pair's on m that shifted the pair's gate against m by the follower's part of it; with one well on
+vref for both, D's source counts against the pair's in full (exp(Δ/UT)), and R2's stage current
+rose. The cutoff bench (extracted integ) reads 0.62, 0.48 and 0.87 Hz at code 0 and 181, 140 and 243
+Hz at code 255 (tt, ss_cold, ff_hot), against 0.58, 0.46, 0.80 and 167, 129, 221 Hz before; five
+samples at ff_hot read at most 0.873 Hz at code 0, five at ss_cold at least 129.9 Hz at code 255,
+so both ends stay inside their rows. D stays 22 units (24 would recentre it, with 4.4 µm more of
+each half in a stage column of 60 µm); the production trim picks the fc code from the measured
+cutoff.
+
 ## Crossings and long review runs
 
 **A1's offset is 8 % above its budget.** The follower bench (ota_in_offset, 300 samples) reads
@@ -264,7 +282,7 @@ the schematic core as 69 and 12 ms). A 2 ms window recovers ss_cold in 2.2 ms. N
 controller yet: the fast window on recovery should be 2 ms, or the datasheet should state the
 59 ms.
 
-## Cutoff DAC and R2's wells (design review V1, V3)
+## Cutoff DAC and R2's wells (design review V1, V3, P1, P2)
 
 **The cutoff's high end had 3σ below 100 Hz at ss_cold (V1).** One 1u/4u PMOS (Mp1) copied 1/32
 of the bias into the NMOS diode and one 1u/4u NMOS (Mu) made code 0; in weak inversion their
@@ -316,6 +334,46 @@ That is the case the review named, and at the default code it takes 6.6 mV of th
 and the whole configuration has not run at 1e-14. V3 stays open: the wells should leave the middle
 nodes (for example onto vref, where every node of R2 sits at DC), with the rectification of DR3
 checked again.
+
+Attempt 4 (fixed): Ma, Mb, D, Mz and Mcm of every stage now sit in the one well on vref that Mca,
+Mcy and Mrst already had, so every p+ diffusion on y, m1–m4 and a1–a3 is at zero bias at DC and
+the well's own junction to the substrate leaks into vref. D shares the pair's well: in the EKV
+picture the pair's currents and D's all go as exp((Vp − V)/UT) with one pinch-off voltage
+Vp(g − vref), so the bulk term cancels between them and the stage stays I0 tanh(V/2UT) in weak
+inversion. Mz's well on m had been the leak: with its gate at vdd, its drain g carries GIDL to its
+bulk (a 1/1 device alone at ff, 70 °C: 0.14 pA at 0.5 V), which on m drained into R2. The dc bench
+at ff_hot (schematic integ) went from −2.58 to +0.80 mV at code 0 and from −0.44 to +0.04 mV at code
+17. The drawn block keeps every well on the node its schematic names, and tests/test_bodies.py reads
+its extracted netlist for any body on R2's nodes. The settled_offset row (dc bench, extracted
+integ, 70 °C) reads 1.75, −0.15 and 0.59 mV at code 0 and −0.02, 0.04 and −0.01 mV at code 17 (tt,
+ss_cold, ff_hot). DR3's rectification with the new body effect: docs/records.md.
+
+Two findings of these runs. gmin does not reach the kit's MOS junctions: the PSP (and r3_cmc)
+models come as OSDI, compute their junction currents themselves and take no gmin. A 4/4 hv PMOS
+with both junctions reversed by 1 V at ff, 70 °C passes 5.66 pA at gmin 1e-10, 1e-12, 1e-14 and 0
+alike, and the dc bench's figures at ff_hot with the old wells came out the same to five digits at
+1e-12 and 1e-14; gmin acts on ngspice's own diode models only (the isolbox diode of attempt 3). The
+dc bench keeps 1e-14 for its .op, at which every dc run converges by Newton alone. And the .op
+resolves y at code 0 only to a few hundred µV: with R2 near 45 GΩ at 70 °C the converged point
+keeps a few fA of current imbalance at y (0 V sources at every terminal on y read 5.7 fA through
+Ma1 and 0.03 fA elsewhere). The same deck reads 1.75 mV at vout with the solver's default pivot
+threshold and 0.54 mV with pivrel 0.5 (tt, 70 °C, extracted; 0.46 to 0.90 mV over pivrel 0.01 to 0.5
+at ff_hot, schematic), and runs on from that point for 3 s settle at 0.2 or 0.97 mV depending on
+the time step. Tighter abstol (1e-14) stops Newton. At code 17 the spread is below 0.1 mV. The
+row's figure at code 0 is good to about ±1 mV, against the 100 mV that the leak of attempt 3 moved
+it by.
+
+**The fast-end kick turned over when the wells left m.** With the pair's wells on m, the gates'
+log step at the end of fast mode coupled into m through the gate-to-bulk capacitance and the chain
+put about +11 fC into y, which Ck (60 fF to nref, whose step is negative) took back. On vref that
+coupling goes to the well, and what is left is negative: each follower's u falls by its own log
+step at once and pulls m down (F's gate, the m–u wiring), while the gates rise against m only as
+fast as D's gate charge allows (about 60 µs; a settle run at tt with every inner node saved). The
+settle bench then read 5.4 to 8.1 mV 2 ms after en_req (schematic, Ck 60 fF; 7.4 mV extracted at
+tt) and 4.5 mV with 18 fF, about 2.9 mV without Ck by extrapolation. Ck now goes from y to ictl,
+the Mr0 diode, which rises by its own log step (0.22 V at tt) at the same moment: 37.5 fF (5 µm
+square) gives 0.64, 0.69 and 0.26 mV at 2 ms without leakage and at most 1.9, 2.0 and 1.1 mV with
+±0.9 nA (settle bench, extracted integ, tt, ss_cold, ff_hot).
 
 ## Wake
 
