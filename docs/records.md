@@ -14,7 +14,7 @@ with ngspice on one thread a run; `JOBS` sets the parallel runs of one target's 
 |---|---|---|---|
 | `make dr1` | a1_offset at tt and ss_cold over 300 samples, settle_offset at five offsets at tt and ss_cold, dc over 20 samples at ss_cold, settle over 10 samples at ss_cold and at ff_hot | 2603 | 5135 |
 | `make dr2` | function at ss_cold with 0.9 nA of DC | 264 | 264 |
-| `make dr3` | shift at tt, ss_cold and ff_hot | 1375 | 1351 |
+| `make dr3` | shift at tt, ss_cold and ff_hot (R2's wells on vref, extracted integ, commit db2f980) | 1624 | 1622 |
 | `make dr11` | recovery and recovery_fast at tt and ss_cold, recovery_fast_2ms at ss_cold | 2627 | 2610 |
 | `make trim-corners` | trim over 20 samples, its six temperature and supply runs and the nominal, at ss_cold and at ff_hot (commit 9896299) | 567 | 2197 |
 | `make model-records` | model at tt, then the model's linearity sweep and noise table (commit 9896299) | 41 | 41 |
@@ -92,13 +92,22 @@ Command: `make dr3` (`signoff sim records/vitrim.toml shift --corner C --samples
 
 | corner | shift, 130–180 ms (mV) | shift, 80–130 ms (mV) | vout − vref before the tone (mV) | transimpedance (GΩ) | THD (%) | result |
 |---|---|---|---|---|---|---|
-| tt | −0.059 | +0.116 | +0.067 | 0.994 | 0.032 | met |
-| ss_cold | −0.020 | +0.388 | +0.062 | 1.089 | 0.035 | met |
-| ff_hot | −0.091 | −0.039 | −0.462 | 0.901 | 0.028 | met |
+| tt | −0.827 | −0.681 | +0.076 | 0.995 | 0.086 | met |
+| ss_cold | −1.252 | −0.877 | +0.051 | 1.090 | 0.091 | met |
+| ff_hot | −0.826 | −0.790 | +0.072 | 0.901 | 0.082 | met |
 
-The settled shift is below 0.1 mV at every corner. The function bench's dc_shift_mv of 10 to
-14 mV is the 10 Hz loop still settling from the wake, not rectification by R2. Each run takes
-430 to 480 s.
+These runs are on the design with R2's wells on vref (design review V3) and the drawn integrator's
+extracted netlist (commit db2f980). The settled shift is at most 1.25 mV at every corner, against
+5 mV. With the wells on the stages' middle nodes (commit 9689305, schematic integ) it read −0.059,
+−0.020 and −0.091 mV, with THD of 0.032, 0.035 and 0.028 %. The common well on vref keeps the
+stage odd to first order (the pair and its replica D share the bulk, so the bulk term cancels
+between them), but each stage's bias now moves with its nodes' distance from vref: against a fixed
+bulk D's gate follows its source n times over (EKV), so the mirror K that sinks D's current, and the
+followers, see drain voltages that follow the signal; the stage's current I0 then depends a little
+on its common mode, which differs from stage to stage along the chain (the cause as read from the
+circuit; no run separates the parts). The
+function bench's dc_shift_mv (12.2 mV at tt) is still the 10 Hz loop settling from the wake. Each
+run takes 530 to 555 s.
 
 ## DR11: recovery from 2 nA back to 0
 
