@@ -84,10 +84,19 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, then the list of what is still open
+# The configurations run side by side, each printing its whole output when it ends: the macro's
+# on every core, the drawn blocks' (DRC, LVS, extraction and one short bench each) on one core each.
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 signoff: all
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; done; \
+	@status=0; $(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target \
+	  $(CONFIGS:%=signoff-%) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+signoff-vitrim:
+	signoff run signoff/vitrim.toml
+
+signoff-%:
+	signoff run signoff/$*.toml -j 1
 
 check: test signoff
 
