@@ -2,6 +2,9 @@
 # vitrim_wake through the stock ORFS flow on ihp-sg13g2, then its figures
 set -euo pipefail
 cd "$(dirname "$0")/.."
+# the flow's own make must not inherit the flags of a make that runs this script (-j, -k,
+# --output-sync), under which it stops after the floorplan
+unset MAKEFLAGS MFLAGS MAKELEVEL
 
 work=$PWD/build/flow
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
