@@ -19,7 +19,9 @@ cref     vref   0 100p
 cload    vout   0 10p
 .include benches/include/randles.sp
 .include benches/include/codes.sp
-ven   ens   0 pwl(0 0 500u 0 500.01u {vddd} 1m {vddd} 1.00001m 0)
+* en's edges are 50 ns, a logic output through its route; with 10 ns edges ngspice stopped at tt
+* (time step too small at node vdd, 0.1 us after en rose; docs/failures.md)
+ven   ens   0 pwl(0 0 500u 0 500.05u {vddd} 1m {vddd} 1.00005m 0)
 vpre  pres  0 0
 vfast fasts 0 0
 ren   ens   en   1k

@@ -563,3 +563,13 @@ bits stop a 10 µs step), its check sweeps ten points a decade, and the cutoff b
 the code-1 run that no row read: the next CI run took 128 CPU-minutes. Looser tolerances in the
 power-up run (reltol 1e-3, abstol 1e-10) halved its time but stopped several benches with
 "timestep too small", so the power-up keeps the benches' own tolerances.
+
+## The supply bench stopped at en's rising edge (tt, 27 C)
+
+With A1 and the integrator extracted, ngspice stopped the supply bench at tt 0.1 us after en rose
+("time step too small", node vdd); the same deck at 70 C and the other corners ran. The deck
+drove en with 10 ns edges through 1 kOhm. Cause: a solver failure at that edge, not a circuit
+fault: with 50 ns edges (a logic output through its route) or with abstol 1e-14 the run goes
+through and both give the same figures (56.195 uA enabled, 3.65 nA power-down at tt). Fix: en's
+edges in benches/supply.sp are 50 ns. Run: `signoff sim signoff/vitrim.toml supply` at tt,
+ss_cold and ff_hot, 56.2/45.1/95.6 uA enabled, 4.75/4.59/6.88 nA power-down at 70 C.
