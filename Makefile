@@ -10,9 +10,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all netlists rtl logic flow layout layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11 w3 trim-corners model-records datasheet
+.PHONY: all netlists rtl logic flow layout extracted layout-plot venv typical test check signoff clean crossings records dr1 dr2 dr3 dr11 w3 trim-corners model-records datasheet
 
-all: netlists rtl layout venv
+all: netlists rtl layout extracted venv
 
 venv: $(VENV)/.done
 
@@ -45,6 +45,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(@D)/$*_magic.log 2>&1
 	@test -s $(@D)/$*_magic.gds || { echo "Magic wrote no GDS; see $(@D)/$*_magic.log"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/$*_magic.gds $@ $*
+
+# the drawn blocks as the macro's benches simulate them: Magic's extraction (the block's own
+# configuration, which runs the match against the schematic) with its parallel fingers joined
+extracted: $(BLOCKS:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds build/schematic/%.spice signoff/%.toml layout/merge.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge.py build/extracted/$*.spice $@
 
 # the layout pictures in docs/ (committed), from the GDS
 layout-plot: $(BLOCKS:%=docs/%_layout.png)
