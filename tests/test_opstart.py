@@ -117,3 +117,35 @@ def test_stepped_runs_retry_only_on_a_too_small_timestep(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", other)
     with pytest.raises(ngspice.SimulationError):
         o.run_stepped(tmp_path, "x", lambda first, step: f"{first} {step}")
+
+
+def test_an_op_that_newton_missed_is_tried_once_more_with_pivrel(monkeypatch, tmp_path):
+    from vitrim import ngspice, opstart as o
+    start = tmp_path / "x.ns"
+    start.write_text(".nodeset v(a)=1\n")
+    tried = []
+
+    def first_fails(deck, folder, name):
+        tried.append((name, "pivrel=0.1" in deck))
+        if "pivrel" not in deck:
+            raise ngspice.SimulationError("ngspice run x failed (Transient op)")
+        return "fl_hz = 1\n"
+
+    monkeypatch.setattr(ngspice, "run", first_fails)
+    assert o.simulate("h.spice", "n.spice", tmp_path, "x", DECK, start=start) == "fl_hz = 1\n"
+    assert tried == [("x", False), ("x_pivrel", True)]
+
+    # a retry that needs stepping too fails; an error of another kind is not retried
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: "Note: Starting source stepping\n")
+    with pytest.raises(ngspice.SimulationError):
+        o.simulate("h.spice", "n.spice", tmp_path, "x", DECK, start=start)
+    tried.clear()
+
+    def no_vector(deck, folder, name):
+        tried.append(name)
+        raise ngspice.SimulationError("ngspice run x failed (no such vector)")
+
+    monkeypatch.setattr(ngspice, "run", no_vector)
+    with pytest.raises(ngspice.SimulationError):
+        o.simulate("h.spice", "n.spice", tmp_path, "x", DECK, start=start)
+    assert tried == ["x"]

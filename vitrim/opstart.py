@@ -24,6 +24,12 @@ NEXT_SPAN = 1e-3
 # sample of the cutoff bench past the end of the supply ramp where every 1 us start stalled
 SETTLE_STEPS = (("1u", "10u"), ("1u", "2u"), ("1u", "1u"), ("0.1u", "10u"))
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+# An operating point that Newton alone did not find from the power-up's nodesets is sought once more
+# with this pivot threshold (ngspice's default 1e-3): one ff_hot mismatch sample of the cutoff bench
+# ended in a singular matrix at the core's resistor nodes and then a transient op, and from the same
+# nodesets found its point by Newton in 7 s at 0.1 (0.8538 Hz; 0.8538 at 0.01 as well)
+RETRY_PIVREL = 0.1
+NEWTON_FAILED = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
 def split(deck):
@@ -185,6 +191,16 @@ def simulate(header, netlist, folder, name, deck, params=None, top=None, start=N
 
     # from the settled point Newton needs more than the default 100 iterations on the
     # picoampere nodes of the pseudo-resistor at the lowest cutoff codes
-    output = ngspice.run(f"{heads(header, netlist, title)}{circuit}\n{extra}\n.include {start}\n.option itl1=2000\n{control}\n.end\n", folder, name)
-    converged(output)
+    deck_at = lambda options: (f"{heads(header, netlist, title)}{circuit}\n{extra}\n.include {start}\n"
+                               f".option itl1=2000{options}\n{control}\n.end\n")
+    try:
+        output = ngspice.run(deck_at(""), folder, name)
+        converged(output)
+    except ngspice.SimulationError as error:
+        if not NEWTON_FAILED.search(str(error)):
+            raise
+        # Newton alone did not converge: once more from the same point with the pivot chosen
+        # among larger entries (PIVREL); the retry is held to the same check
+        output = ngspice.run(deck_at(f" pivrel={RETRY_PIVREL}"), folder, f"{name}_pivrel")
+        converged(output)
     return output

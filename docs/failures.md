@@ -316,7 +316,7 @@ on the macro's vss gave 77.1 pA input-referred at 1 kHz at tt (81.9 and 70.7 pA 
 ff_hot; a scratch copy of the ac bench, extracted core). MRb1 and Rb1 now stand on an n-well on
 vref: 18.2, 19.8 and 16.1 pA (docs/layout.md).
 
-**The well under MRb1 broke the small-signal benches' power-up (open until A1's well leaves vdd).**
+**The well under MRb1 broke the small-signal benches' power-up (closed with A1's pair well on its tail).**
 With the well (commit cf83bb5) the power-up run that gives the small-signal benches their starting
 point (vitrim.opstart: supplies ramping in 20 µs with en high, fast for 1 ms) ended at 3 ms with
 vout at the upper rail (3.14 V at tt), and Newton fell back to a transient op: the ac bench failed
@@ -335,6 +335,9 @@ branch alone the benches that start from a power-up (ac, noise, stb, dc, cutoff,
 not run (the cutoff bench at tt on commit a895b54 stops the same way). The supply bench's enable
 without pre shows it too: its enabled current at tt reads 55.5 µA on commit cf83bb5 (41.5 µA
 without the well), taken while the output sits at a rail, and 41.4 µA with A1's pair well on tail.
+Closed on the merge of both (commit bbe1587): every power-up bench runs at all three corners (ac
+bench, extracted core and A1: upper edge 2051, 1723 and 2444 Hz; 10 mV on vss 15.0, 16.7 and
+12.8 pA at 1 kHz).
 
 ## Drawn integrator (integ)
 
@@ -363,7 +366,9 @@ read 0.142 mV at tt on the follower bench, but the macro's .op then failed to co
 alone in the stb, ac and noise benches at tt and ss_cold, so the sizing was put back. A1 stays as
 drawn: the budget is the plan's, not a row of the specification, and every row that A1's offset
 reaches (dc, settle and their mismatch rows) is met. The wake still settles by 0.91 ms at ss_cold
-with the offset forced to the measured 3σ of 0.49 mV (settle_offset, docs/records.md).
+with the offset forced to the measured 3σ of 0.49 mV (settle_offset, docs/records.md). Closed
+since: the pair at 800/5 reads 0.137 mV at tt and 0.135 mV at ss_cold over 300 samples (A1 section
+above).
 
 **A 1 ms fast window does not recover ss_cold from 2 nA of leakage.** After the leakage steps back
 to 0, vout sits at its rail while R2 slews C2, and at ss_cold it is still there when a 1 ms fast

@@ -26,6 +26,10 @@ A1's own offset comes from `benches/blocks/ota_in_offset.sp`, which runs A1 as a
 (0.5 µA bias stand-in) and prints its output against its input. Over 300 samples σ(Vos1) is
 0.162 mV at tt and 0.159 mV at ss_cold, about 8 % above the 0.15 mV budget, so the measured 3σ is
 0.49 mV against the budget's 0.45 mV. Without mismatch the offset is −0.086 mV at tt (systematic).
+These are the 700/3.6 pair's figures, and the table below was run with it. A1 as drawn now has an
+800/5 pair in its own well on its tail (design review W1): the same bench over 300 samples on the
+schematic netlists gives σ(Vos1) = 0.137 mV at tt and 0.135 mV at ss_cold (systematic −0.080 mV at
+tt), inside the budget, so the ±0.45 and ±0.49 mV runs below bound it; they were not rerun.
 
 The offset is forced without a source inside the macro. `benches/records/settle_offset.sp` is the
 settle bench with one `alter` before the run, which sets `delvto` of A1's device under the
