@@ -229,10 +229,15 @@ make check       # the tests: unit tests of the measurement code, then signoff r
 ```
 
 CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
-`make check`. The CI run of commit 9896299 in a clean clone with an empty HOME took 17 minutes
-46 seconds of wall time and 128 CPU-minutes (7611 s user, 79 s system) on 8 cores; the run of
-commit 95a1724 (the same benches, with the retry loop shared and the datasheet's plots tidied) took
-17 minutes 20 seconds and 126 CPU-minutes, and gave the same figures in every row.
+`make check`, which runs the four configurations in signoff/ side by side. The CI run of commit
+f11f717 in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
+macro bench, their fingers joined by layout/merge.py) took 26 minutes 39 seconds of wall time and
+192 CPU-minutes (11429 s user, 115 s system) on 8 cores, with SIGNOFF PASS on all four. That is
+over the project's CI budget of 150 CPU-minutes and 25 minutes: unmet. Attempts so far: the
+configurations side by side; the drawn blocks' parallel fingers joined (a settle run 87 s instead
+of 135 s alone; the whole CI 263 CPU-minutes before, 192 after). Where the time goes (that run):
+settle 46 CPU-minutes over 29 runs, trim 40 over 41, cutoff 36 over 43, dc 29 over 49, function
+15 over 3. The earlier run of commit 9896299 (core alone extracted) took 128 CPU-minutes.
 
 Outside CI: `make crossings` and `make records` (the review's long runs), `make trim-corners` (the
 trim over mismatch at the extreme corners), `make model-records` (the model's long records), and
