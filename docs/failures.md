@@ -578,3 +578,14 @@ fault: with 50 ns edges (a logic output through its route) or with abstol 1e-14 
 through and both give the same figures (56.195 uA enabled, 3.65 nA power-down at tt). Fix: en's
 edges in benches/supply.sp are 50 ns. Run: `signoff sim signoff/vitrim.toml supply` at tt,
 ss_cold and ff_hot, 56.2/45.1/95.6 uA enabled, 4.75/4.59/6.88 nA power-down at 70 C.
+
+## A cutoff sample whose operating point Newton did not find
+
+With the fingers joined (layout/merge.py), the mismatch draws changed, and in the clean-clone CI of
+commit dc15e03 the cutoff bench's ff_hot sample 7 stopped: from the power-up's nodesets (vout
+1.8009 V, vref 1.8000 V) Newton ended in a singular matrix at the core's resistor nodes, then gmin
+and source stepping failed and the run fell back to a transient op, which fails the run. Cause: a
+pivot choice of the solver, not the circuit: the same deck with pivrel 0.1 (or 0.01) found the
+point by Newton in 7 s, f_L 0.8538 Hz at code 0 both ways. Fix: vitrim/opstart.simulate tries such
+an analysis once more with pivrel 0.1 and holds the retry to the same check (tests/test_opstart.py).
+The next clean-clone CI (commit f11f717) passed every row, with that sample through the retry.
