@@ -29,7 +29,6 @@ STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 # ended in a singular matrix at the core's resistor nodes and then a transient op, and from the same
 # nodesets found its point by Newton in 7 s at 0.1 (0.8538 Hz; 0.8538 at 0.01 as well)
 RETRY_PIVREL = 0.1
-NEWTON_FAILED = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
 def split(deck):
@@ -197,7 +196,7 @@ def simulate(header, netlist, folder, name, deck, params=None, top=None, start=N
         output = ngspice.run(deck_at(""), folder, name)
         converged(output)
     except ngspice.SimulationError as error:
-        if not NEWTON_FAILED.search(str(error)):
+        if not STEPPING.search(str(error)):
             raise
         # Newton alone did not converge: once more from the same point with the pivot chosen
         # among larger entries (PIVREL); the retry is held to the same check
