@@ -9,6 +9,7 @@ vitrim function: wake, then 0.8 nApp at 200 Hz on 0.5 nA DC through the Randles 
 .include benches/include/randles.sp
 .include benches/include/codes.sp
 .include benches/include/wake.sp
+rfast fast_o fast 1k
 .model wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vitrim_wake.vvp"]
 .include benches/include/dut.sp
 

@@ -18,6 +18,7 @@ cload    vout   0 10p
 .include benches/include/randles.sp
 .include benches/include/codes.sp
 .include benches/include/wake.sp
+rfast fast_o fast 1k
 .model wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vitrim_wake.vvp"]
 .include benches/include/dut.sp
 isig vref iin dc 0

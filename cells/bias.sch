@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: weak-inversion beta multiplier, I = n UT ln(8) / R1 = 0.5 uA at tt 27 C (PTAT-like: UT over an rppd R with +170 ppm/K).} 0 -700 0 0 0.3 0.3 {}
 T {Core MP1/MP2 (1:1) over MN1 (diode) and MN2 (8x MN1, 10 um fingers) with R1 in MN2's source. MPO copies the core into the output diode MNO;} 0 -665 0 0 0.2 0.2 {}
-T {six equal NMOS drains MO1..MO6 sink 0.5 uA from the consumers' diode PMOS. Start-up: CST couples st up on the vdd ramp (or MPST precharges st} 0 -640 0 0 0.2 0.2 {}
+T {seven equal NMOS drains sink 0.5 uA each from the consumers' diode PMOS: MO1 and MO1B together 1 uA for A1, MO2..MO6 one each. Start-up: CST couples st up on the vdd ramp (or MPST precharges st} 0 -640 0 0 0.2 0.2 {}
 T {in power-down); MS3 then pulls pg down until MS2, driven by the running core, discharges st: no static start-up current afterwards.} 0 -615 0 0 0.2 0.2 {}
 T {ok window: half-current copies of the core (MPDL, MPDH) against replicas of MN2 with 2R in the source and 4x (MNDL) / 6.5x (MNDH) width:} 0 -590 0 0 0.2 0.2 {}
 T {dl is high above 0.9 of the final current, dh above 1.1 (a ratio of two weak-inversion logs, so it tracks corners). ok_h = dl & !dh & !st.} 0 -565 0 0 0.2 0.2 {}
@@ -181,7 +181,13 @@ C {lab_pin.sym} 4820 270 0 0 {name=l101 lab=dlb}
 C {lab_pin.sym} 4780 300 0 0 {name=l102 lab=dl}
 C {lab_pin.sym} 4820 330 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 4820 300 0 0 {name=l104 lab=vss}
-T {output mirror: six equal drains, = MNO (0.5 uA each), each sinks from a consumer's diode PMOS} 0 1100 0 0 0.25 0.25 {}
+T {output mirror: seven equal drains, = MNO (0.5 uA each), each sinks from a consumer's diode PMOS} 0 1100 0 0 0.25 0.25 {}
+T {MO1B: A1 runs at 1 uA (twice its GBW), so that fast mode's halved transimpedance keeps the upper pair Butterworth} 2400 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1300 0 0 {name=MO1B l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1270 0 0 {name=l901 lab=ib_a1}
+C {lab_pin.sym} 2380 1300 0 0 {name=l902 lab=no}
+C {lab_pin.sym} 2420 1330 0 0 {name=l903 lab=vss}
+C {lab_pin.sym} 2420 1300 0 0 {name=l904 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MO1 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l105 lab=ib_a1}
 C {lab_pin.sym} -20 1300 0 0 {name=l106 lab=no}

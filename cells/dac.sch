@@ -8,7 +8,7 @@ E {}
 T {dac: sets R2 through the current I_ctl it sinks from ictl (integ mirrors it).
 I_ctl = I_u (code + 1) + fast_h I_fast, I_u = I_s / 8 / 29 = 0.54 nA at tt (PTAT like the bias).
 Always-on unit Mu (code 0 never opens the DC loop), binary branches Mb0..Mb7 with series switches.
-Fast: Mpf copies 0.5 uA x 32/32 = 0.5 uA (about 1000 I_u, f_L ~600 Hz) through Msf when fast_h = 1.
+Fast: Mpf copies 0.5 uA x 112/32 = 1.75 uA (about 3200 I_u) through Msf when fast_h = 1.
 Supply-independent unit current: the bias current follows vdd (+5.5 % from 3.0 to 3.6 V at ff_hot,
 27 C: its core's 1 um MN2 and uncascoded mirror), and the trimmed cutoff followed it (+7 % in g2).
 So the units take their current from a stage of their own: Mpi copies a quarter of the bias current
@@ -34,8 +34,7 @@ The whole cutoff bench, 20 samples at ss_cold: 5.2 % (code 0) and 5.0 % (code 25
 stage mismatch in integ (follower pair F/G, 8 um2 each, by hand ~4 %).
 Centre: Mn0 = 29 units (32 put code 255 at 110 Hz at ss_cold), and Rs = 846 um of rppd, which gives
 the former I_ctl at tt, 27 C, 3.3 V (block run); cutoff bench figures in docs/failures.md.
-The fast cutoff sits near 0.3 of the TIA's 2 kHz upper edge: at 1 kHz the slow pair of the third-order
-wake response had a damping of about 0.3 and rang through the fast window.
+The fast cutoff is set against the fast-mode upper pair (twice wn, see fastgain), not the normal one.
 No en_h: in power-down the bias sinks nothing from iref, so every mirror here carries no current,
 and the diodes Mp0, Mna, Mpr, Mn0 and Mnfd hold the mirror gates at their rails.} -1000 -1850 0 0 0.3 0.3 {}
 C {ipin.sym} -1000 -1100 0 0 {name=p1 lab=fc0_h}
@@ -74,13 +73,15 @@ C {lab_pin.sym} 320 -730 0 0 {name=l107 lab=p1c}
 C {lab_pin.sym} 320 -760 0 0 {name=l108 lab=vdd}
 T {1/8 copy of Mpr: 9 units of 2u/8u (3 parallel x 3 series = one unit's W/L),
 15.6 nA into Mn0; 144 um2: sigma(VT) 0.38 mV (was one 1u/4u, 2.25 mV)} 340 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1000 0 0 {name=Mpf l=8u w=64u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1000 0 0 {name=Mpf l=8u w=224u ng=112 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -1030 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 -1000 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 620 -970 0 0 {name=l11 lab=nf}
 C {lab_pin.sym} 620 -1000 0 0 {name=l12 lab=vdd}
-T {fast current: this width alone sets the fast cutoff.
-32 units of 2u/8u as Mp0 -> 0.5 uA -> f_L ~600 Hz (w=56u l=4u gave 1.05 kHz); f_L roughly scales with w} 640 -1100 0 0 0.2 0.2 {}
+T {fast current: this width alone sets the fast cutoff. 112 units of 2u/8u as Mp0 -> 1.75 uA.
+Fast mode halves the transimpedance (fastgain) and A1 runs at twice its GBW, so the TIA's upper pair
+sits at twice wn; 1.75 uA puts wz/wn' of the slow pair inside the range where a step of leakage settles
+to 1 % in 0.8 ms at each corner (settle bench, fast held 1 ms: 96 and 128 units both settled)} 640 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -700 0 0 {name=Msf l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 0 {name=l13 lab=nf}
 C {lab_pin.sym} 580 -700 0 0 {name=l14 lab=fast_h}

@@ -55,8 +55,8 @@ C {lab_pin.sym} 20 -530 0 0 {name=l15 lab=m1}
 C {lab_pin.sym} -20 -500 0 0 {name=l16 lab=g1}
 C {lab_pin.sym} 20 -470 0 0 {name=l17 lab=y}
 C {lab_pin.sym} 20 -500 0 0 {name=l18 lab=vref}
-T {pseudo-R half, W/L 1 (weak inversion up to the fast
-current); 16 um2: Ma/Mb mismatch sets the residual
+T {pseudo-R half, W/L 1 (weak inversion at the codes'
+currents, near moderate at the 1.75 uA fast current, by hand); 16 um2: Ma/Mb mismatch sets the residual
 rectification; well on vref (with Mb and D)} 40 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=Mb1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 0 {name=l19 lab=m1}
@@ -372,8 +372,8 @@ C {lab_pin.sym} 1820 1700 0 0 {name=l236 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2100 1700 0 0 {name=Ck model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1670 0 0 {name=l254 lab=y}
 C {lab_pin.sym} 2100 1730 0 0 {name=l255 lab=ictl}
-T {Ck ~37 fF from y to ictl, fast-end kick cancel: when fast ends I_ctl falls ~60x; each follower's u falls by
+T {Ck ~37 fF from y to ictl, fast-end kick cancel: when fast ends I_ctl falls ~180x (1.75 uA to ~10 nA at code 17); each follower's u falls by
 dVsg(F) at once and pulls its m down (F's gate, the m-u wiring), while the gates g rise against m only as fast
 as D's gate charge lets them, so the chain drains a net negative charge into y (~2.9 mV at vout at tt, extracted,
-without Ck). ictl (the Mr0 diode) rises by its own log step (~0.22 V at tt) at the same moment and Ck gives the
-charge back. Both steps go as n UT ln(I_fast/I_ctl). 0.4 % of C2 on y (Tz)} 2140 1610 0 0 0.2 0.2 {}
+without Ck, with the former 0.5 uA fast current). ictl (the Mr0 diode) rises by its own log step (~0.22 V at tt then)
+at the same moment and Ck gives the charge back. Both steps go as n UT ln(I_fast/I_ctl), so the cancellation holds for any fast current. 0.4 % of C2 on y (Tz)} 2140 1610 0 0 0.2 0.2 {}

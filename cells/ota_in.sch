@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ota_in (A1): two-stage Miller OTA, PMOS input, NMOS mirror load, NMOS common-source second stage.
-Bias: 0.5 uA sunk from ib by the bias block; diode MB mirrors it (tail 16x = 8 uA, second stage 28x = 14 uA).
+Bias: 1 uA sunk from ib by the bias block (two of its 0.5 uA outputs); diode MB mirrors it (tail 16x = 16 uA, second stage 28x = 28 uA).
 Contains Cf (out to the cf pin). Not unity-gain stable by design: it runs at noise gain >= 20 (own input capacitance).
 Power-down (en_h = 0): MPU pulls the PMOS gates (ib) to vdd, MD1/MD2 pull the NMOS gates (d1, o1) to vss.} -400 -760 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
@@ -21,19 +21,19 @@ C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {bias diode, 0.5 uA unit (5/4 u); L = 4 u for mirror accuracy} 50 -470 0 0 0.2 0.2 {}
+T {bias diode, 1 uA (5/4 u); L = 4 u for mirror accuracy} 50 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MT l=4u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 320 -370 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 -400 0 1 {name=l8 lab=vdd}
-T {tail 8 uA = 16 units: gm1 ~ 95 uS (weak inversion)} 350 -470 0 0 0.2 0.2 {}
+T {tail 16 uA = 16x MB: gm1 about twice its 95 uS at 8 uA (weak to moderate inversion)} 350 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M7 l=4u w=140u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=out}
 C {lab_pin.sym} 620 -400 0 1 {name=l12 lab=vdd}
-T {second-stage load 14 uA = 28 units; L = 4 u for ro (A0 >= 100 dB)} 650 -470 0 0 0.2 0.2 {}
+T {second-stage load 28 uA = 28x MB; L = 4 u for ro (A0 >= 100 dB)} 650 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MPU l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 -400 0 0 {name=l14 lab=en_h}
@@ -52,7 +52,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 20 -70 0 1 {name=l23 lab=d1}
 C {lab_pin.sym} 20 -100 0 1 {name=l24 lab=tail}
 T {input (-): 4000 um2, L = 5 u for sigma(Vos) (4.5 mV um, pair 0.10 mV; the kit's 3 nm of L
-mismatch adds 0.04 mV, falling as 1/L); W/L = 160 keeps 4 uA in weak inversion (gm/id ~ 21).
+mismatch adds 0.04 mV, falling as 1/L); W/L = 160 keeps 8 uA near weak inversion.
 Well on its source (tail): no gate-to-well capacitance from iin to vdd (design review W1)} 50 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=5u w=800u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l25 lab=tail}
@@ -63,16 +63,17 @@ T {input (+): matched to M1, well on tail} 350 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RZ w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=o1}
 C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=cz}
-T {Rz ~ 23 kOhm > 1/gm6 (8.5 k): LHP zero near the output pole} 630 -140 0 0 0.2 0.2 {}
+T {Rz ~ 23 kOhm > 1/gm6 (about 4 k at 28 uA): LHP zero near the output pole} 630 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=CC model=cap_cmim w=19.2e-6 l=19.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 1 {name=l31 lab=cz}
 C {lab_pin.sym} 800 -70 0 1 {name=l32 lab=out}
-T {Cc ~ 0.56 pF: gm1/Cc = 2 pi 24 MHz (product; unity-gain crossing ~ 9 MHz). 19.2 um square: with the
+T {Cc ~ 0.56 pF: gm1/Cc = 2 pi 42 MHz at 1 uA (a1_gain bench, tt; 24 MHz at 0.5 uA). 19.2 um square: with the
 pair's well on tail gm1 is 8 % lower, and the TIA's peaking and so both band edges follow gm1/Cc} 830 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CF model=cap_cmim w=8.65e-6 l=8.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 1 {name=l33 lab=cf}
 C {lab_pin.sym} 1000 -70 0 1 {name=l34 lab=out}
-T {Cf ~ 114 fF: sqrt(2) wn C_in / w_GBW = 115 fF at GBW 24 MHz, Req 1 GOhm, C_in 1 nF,
+T {Cf ~ 114 fF: sqrt(2) wn C_in / w_GBW = 123 fF at GBW 42 MHz, Req 500 MOhm (fast mode, fastgain), C_in 1 nF:
+the upper pair is near Butterworth while fast (Q ~ 0.76); at Req 1 GOhm the same Cf damps it to Q ~ 0.54,
 less C_dl/A0 (~1 fF); the drawn block's out-to-cf and out-to-inn coupling is in its extraction.
 Top plate (first pin) on cf, so that the bottom plate, on out, shields it from below.
 Cf has its own pin (cf, tied to iin at the top) so a loop probe at inn breaks the whole TIA loop} 1030 -180 0 0 0.2 0.2 {}

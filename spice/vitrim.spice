@@ -35,6 +35,11 @@ xa2  vdd vss va y vx ib_a2 en_h ota_fc
 xint y vx vref ictl en_h vdd vss pre_hb integ
 xdac fc0_h fc1_h fc2_h fc3_h fc4_h fc5_h fc6_h fc7_h fast_h ib_dac ictl vdd vss dac
 
+* fast mode's second half: Rg from vout into n3 doubles the transconductor's proportional gain
+* (transimpedance 500 MOhm while fast), so that with A1 at twice its GBW the DC loop runs at the
+* fast cutoff with the upper pair still Butterworth
+xfg vout n3 fast_h fast_hb vdd vss fastgain
+
 * transconductor core, drawn: divider, A3 and A4, Ra trim switches
 * A3's and A4's inverting inputs (n3_inn, n4_inn) are joined to n3 and n4 here, where the
 * stability bench breaks those loops

@@ -1,4 +1,4 @@
-ota_in (A1) open-loop gain: A0 and gain-bandwidth product, DC servo, bias stand-in 0.5 uA
+ota_in (A1) open-loop gain: A0 and gain-bandwidth product, DC servo, bias stand-in 1 uA
 * The sign-off tool inserts the models, .temp, .param vdd and the cell netlists; this deck only uses {vdd}.
 * A0: open-loop gain at 1 Hz (the dominant pole is near 20 Hz). gbw_mhz: |A(f)| * f at 100 kHz, in the
 * -20 dB/decade region; this is the w_GBW of the upper-edge formula (Cf = sqrt(2) wn C_in / w_GBW).
@@ -7,8 +7,8 @@ ota_in (A1) open-loop gain: A0 and gain-bandwidth product, DC servo, bias stand-
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref ref 0 {vdd/2}
-* bias block stand-in: 0.5 uA sunk from A1's ib pin (the block has its diode PMOS there)
-Ib ib 0 0.5u
+* bias block stand-in: 1 uA (two of its 0.5 uA outputs) sunk from A1's ib pin (the block has its diode PMOS there)
+Ib ib 0 1u
 * Cf (the cf pin) goes to ref: in the macro it returns to the virtual ground at iin, so here it is a load
 X1 vdd 0 ref inn out ib en ref ota_in
 * DC servo: 1 MH from out to inn holds the operating point (pole well below 1 Hz), 1 F brings the AC drive to inn

@@ -1,5 +1,5 @@
 ota_in (A1) input offset as a unity follower, and the offset moved by dvt1 on the inp device
-* Bias stand-in 0.5 uA, as in the gain bench. vos_mv is the follower's output against its input
+* Bias stand-in 1 uA, as in the gain bench. vos_mv is the follower's output against its input
 * (with the mismatch of the run). The device under inp (xm2) then gets delvto = +dvt1 and -dvt1
 * by alter, as the settle bench with a forced offset does; move_ratio is the offset moved per
 * volt of delvto, which must be near 1 for that bench to force what it asks.
@@ -8,7 +8,7 @@ ota_in (A1) input offset as a unity follower, and the offset moved by dvt1 on th
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref ref 0 {vdd/2}
-Ib ib 0 0.5u
+Ib ib 0 1u
 X1 vdd 0 ref out out ib en ref ota_in
 Cl out 0 0.5p
 .control

@@ -1,5 +1,5 @@
 * wake controller vitrim_wake (Icarus, through d_cosim; its .model wake_logic is in the deck)
-* driving en, pre and fast;
+* driving en, pre and fast (the deck joins fast_o to the macro's fast pin, rfast);
 * en_req rises at twake, the 32.768 kHz clock (from 3 us) and rst_n (released at 40 us) come
 * through 1 kOhm, the clock with 100 ns edges (a low-power 32 kHz oscillator's; each edge costs
 * the transient about twenty time points, and 10 ns edges made up a third of the run) and the
@@ -25,4 +25,3 @@ awake_out [en_d pre_d fast_d ready_d] [en_o pre_o fast_o ready] wake_out
 .model wake_out dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
 ren   en_o   en   1k
 rpre  pre_o  pre  1k
-rfast fast_o fast 1k

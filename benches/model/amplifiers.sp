@@ -7,7 +7,7 @@ model_amplifiers: A1 to A4 open-loop gain in place, Cf, and the input noise dens
 * has in the macro. A2 drives Ra (a divider copy, trim segments in). A1 drives the buffer (10 pF on
 * its output) and the precharge cell (off); Cf's current returns through a 0 V source at its cf pin.
 * The noise densities are .noise at each output referred to its drive: A1's, A3's and A4's own.
-.param ib_a1=0.5u ib_a2=0.5u ib_a3=0.5u ib_a4=0.5u ib_buf=0.5u
+.param ib_a1=1u ib_a2=0.5u ib_a3=0.5u ib_a4=0.5u ib_buf=0.5u
 
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd/2}

@@ -6,7 +6,7 @@ model_static: A1's and A2's static transfer curves, the output swept over vref +
 * - A2 follows va, so its inputs move with its output: a unity follower; a2_err = vin - vx.
 * Each error against the output gives the amplifier's static gain along its output range and where
 * its output stage runs out.
-.param ib_a1=0.5u ib_a2=0.5u
+.param ib_a1=1u ib_a2=0.5u
 
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd/2}

@@ -9,6 +9,7 @@ vitrim settle with A1's offset forced: wake from a long power-down, 10 Hz cutoff
 .include benches/include/randles.sp
 .include benches/include/codes.sp
 .include benches/include/wake.sp
+rfast fast_o fast 1k
 .model wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vitrim_wake.vvp"]
 .include benches/include/dut.sp
 isig vref iin dc 0
