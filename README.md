@@ -24,7 +24,8 @@ matching rather than on a giant resistor. The analog core uses sg13_hv devices o
   transconductor
      vx -[Ra, tz trim]- n3 -[Rb2]- v3 -[20 Rb2]- n4 -[Rb1]- v4 -[20 Rb1]- iin
      A3: (-) n3, (+) vref, out v3          A4: (-) n4, (+) vref, out v4
-  bias (beta multiplier, start-up, ok) -> A1 A2 A3 A4 buffer DAC;  DAC(fc, fast) -> R2
+  fast gain     vout -[Rg = 4 Ra, while fast]- n3   (transimpedance 500 MOhm while fast)
+  bias (beta multiplier, start-up, ok) -> A1 (1 uA) A2 A3 A4 buffer DAC;  DAC(fc, fast) -> R2
   level shifters vddd -> vdd: en pre fast tz[3:0] fc[7:0];  vdd -> vddd: ok
 ```
 
@@ -32,75 +33,88 @@ In the passband vout − vref = −I_in·Req with Req = M1·M2·Ra/k = 20 · 20 
 A3 holds n3 at vref, so Ra's current flows on through Rb2 and sets v3; a twentieth of it
 passes through MRb2 (20 Rb2) into n4, where A4 does the same with Rb1 and MRb1. The current fed
 back into iin is then Ra's current divided by 400. The integrator follows the attenuated output,
-so vx carries a quarter of the signal and of the leakage. Below f_L = 1/(2π·R2·C2) the integrator takes over and nulls any DC at vout. The
+so vx carries a quarter of the signal and of the leakage. Below f_L = 1/(2π·R2·C2) the integrator takes over and nulls any DC at vout.
+While fast is held, Rg (4 Ra) joins vout to n3 beside Ra, so the transimpedance is 500 MΩ and
+Cf's pole moves up twofold; with A1 at twice the GBW that Cf was sized for, the upper pair then
+stays near Butterworth, and the DC loop can run with 3.5 times the former fast current
+(1.75 µA from the DAC) and still settle without ringing (docs/failures.md). The
 design basis is "CMOS Transimpedance Amplifier for Biosensor Signal Acquisition" (Ibrahim,
 University of Waterloo, 2014), sections 3.2 (feedback transconductor), 3.3 (low-frequency
 suppression) and 4.3 (amplifiers).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vitrim.toml` in a clean clone (the CI run
-of commit 9896299). The macro's benches simulate the extracted netlist of the drawn core (tcore:
-the divider, A3, A4 and the trim switches, capacitance extracted) with the schematic netlists of
-the other leaf cells through the hand-written top level, with the wake controller running in
-ngspice's d_cosim where the bench names it; the block benches (a1_gain, startup, rppd_noise) run
-one leaf cell's schematic; the model bench runs the leaf cells and the core's sub-cells (divider,
-A3/A4 as ota_gm, trim switches) alone from their schematics, and the whole macro beside them. The netlist column says which. Corners: tt (3.3 V, 27 °C), ss_cold
-(ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C). Rows marked (own) are the
-project's rows beyond the specification's.
+Every figure below comes from the clean-clone CI run of commit 0f5da4f (`.ci/run` with an empty
+HOME: every configuration in signoff/), unless its line names another run. The macro's benches simulate the extracted
+netlists of the three drawn blocks (tcore: divider, A3, A4 and trim switches; ota_in: A1 with Cf;
+integ: R2, C2 and their clamps; parallel fingers joined by layout/merge.py) with the schematic
+netlists of the other leaf cells through the hand-written top level, with the wake controller
+running in ngspice's d_cosim where the bench names it; the block benches (a1_gain, startup,
+rppd_noise) run one leaf cell's schematic; the model bench runs the leaf cells and the core's
+sub-cells alone from their schematics, and the whole macro beside them. In the netlist column,
+"3 drawn" means the macro with tcore, ota_in and integ extracted. Corners: tt (3.3 V, 27 °C),
+ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C). Rows marked
+(own) are the project's rows beyond the specification's; a range is the least and greatest over
+the row's temperatures, supplies, codes, signs or mismatch samples.
 
 | row | bench | netlist | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
-| transimpedance at the default code (GΩ) | function | core extracted | 0.991 | 1.087 | 0.897 | 0.95–1.05 at tt, 0.80–1.25 | met |
-| transimpedance error after trim, 0–70 °C, 3.0–3.6 V (%) | trim | core extracted | ≤ 0.94 | ≤ 1.11 | ≤ 1.23 | ≤ 5 | met |
-| same, 20 mismatch samples at tt (%) | trim | core extracted | ≤ 0.88 | | | ≤ 5 | met; ≤ 1.35 at 0 °C/3.6 V and 70 °C/3.0 V (own) |
-| pre-trim transimpedance at 27 °C, 3.3 V (GΩ) | trim | core extracted | 0.996 | 1.095 | 0.895 | reported | σ/mean 0.23 % over 20 samples at tt |
-| low cutoff's distance from 10 Hz after trim, 0–70 °C, 3.0–3.6 V (%, own) | trim | core extracted | ≤ 4.1 | ≤ 5.2 | ≤ 6.5 | ≤ 10 | met; ≤ 9.93 over 20 samples at tt and the two extremes |
-| trim yield, both codes in spec over 0–70 °C, 3.0–3.6 V | trim | core extracted | 20 of 20 | | | reported | 20 samples at tt |
-| upper −3 dB edge (Hz) | ac | core extracted | 2037 | 1708 | 2441 | ≥ 1000 | met |
-| output move for ±0.9 nA DC (mV) | dc | core extracted | 0.054 | 0.016 | 0.082 | ≤ 20 | met; ≤ 0.124 over 20 samples at tt, ≤ 0.118 over 10 at ss_cold and ff_hot (own) |
-| low cutoff at code 0 (Hz) | cutoff | core extracted | 0.58 | 0.46 | 0.80 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
-| same, 20 samples at ss_cold and ff_hot (Hz, own) | cutoff | core extracted | | 0.39–0.51 | 0.71–0.87 | ≤ 1 | met; σ 4.4 % at ff_hot |
-| low cutoff at code 255 (Hz) | cutoff | core extracted | 167 | 129 | 221 | ≥ 100 | met |
-| same, 20 samples at ss_cold and ff_hot (Hz, own) | cutoff | core extracted | | 109–142 | 193–238 | ≥ 100 | met; σ 5.5 % at ss_cold, mean 3.9σ above 100 Hz |
-| settling from enable to 10 mV, 10 Hz code (ms) | settle | core extracted | 0.64 | 0.65 | 0.60 | ≤ 2 | met; ≤ 0.78 over 10 samples at tt |
-| same with ±0.9 nA of leakage from power-up (ms, own) | settle | core extracted | 1.11 | 1.23 | 1.22 | ≤ 2 | met; ≤ 1.64 over 10 samples at ss_cold, +0.9 nA |
-| \|vout − vref\| 2 ms after enable with ±0.9 nA (mV, own) | settle | core extracted | 0.57 | 2.25 | 1.24 | ≤ 10 | met |
-| settling after a late vdd, vddd first (ms, own) | order | core extracted | 0.59 | 0.60 | 0.56 | ≤ 2 | met; pre starts 58 µs after vdd |
-| input noise, 1 Hz–1 kHz, .noise estimate (pA rms) | noise | core extracted | 3.52 | 3.45 | 3.68 | ≤ 30 | met |
-| supply current, enabled (µA) | supply | core extracted | 41.2 | | | ≤ 100 at tt | met |
-| power-down current at 70 °C (nA) | supply | core extracted | 0.70 | 0.47 | 3.05 | ≤ 50 | met |
-| TIA loop phase margin (°) | stb | core extracted | 60.9 | 62.5 | 59.2 | ≥ 45 | met |
-| TIA loop with fast held (°) | stb | core extracted | 58.0 | 60.0 | 55.8 | ≥ 45 | met |
-| TIA loop with pre held, electrode open (°, own) | stb | core extracted | 58.3 | 58.2 | 56.5 | ≥ 45 | met |
-| integrator amplifier loop (°) | stb | core extracted | 63.7 | 65.5 | 61.4 | ≥ 45 | met |
-| transconductor stages A3, A4 (°) | stb | core extracted | 84.7, 63.3 | 87.5, 67.3 | 80.9, 58.4 | ≥ 45 | met |
-| output buffer, 10 pF (°) | stb | core extracted | 66.5 | 70.5 | 61.8 | ≥ 45 | met |
-| bias start-up, ramp or en edge (µs) | startup | schematic | 6.4 | 7.0 | 5.8 | ≤ 50 | met |
-| A1 open-loop gain (dB, own) | a1_gain | schematic | 121.8 | 122.5 | 118.0 | ≥ 100 | met |
+| transimpedance at the default code (GΩ) | function | 3 drawn | 0.987 | 1.081 | 0.893 | 0.95–1.05 at tt, 0.80–1.25 | met |
+| transimpedance error after trim, 0–70 °C, 3.0–3.6 V (%) | trim | 3 drawn | ≤ 1.51 | ≤ 2.08 | ≤ 0.57 | ≤ 5 | met |
+| same, 20 mismatch samples at tt (%) | trim | 3 drawn | ≤ 0.93 | | | ≤ 5 | met; ≤ 1.71 at 0 °C/3.6 V and 70 °C/3.0 V (own) |
+| pre-trim transimpedance at 27 °C, 3.3 V (GΩ) | trim | 3 drawn | 0.990 | 1.086 | 0.891 | reported | σ/mean 0.19 % over 20 samples at tt |
+| low cutoff's distance from 10 Hz after trim, 0–70 °C, 3.0–3.6 V (%, own) | trim | 3 drawn | ≤ 5.1 | ≤ 2.3 | ≤ 3.1 | ≤ 10 | met; ≤ 5.9 over 20 samples at tt and the two extremes |
+| trim yield, both codes in spec over 0–70 °C, 3.0–3.6 V | trim | 3 drawn | 20 of 20 | | | reported | 20 samples at tt |
+| upper −3 dB edge (Hz) | ac | 3 drawn | 2020 | 1659 | 2396 | ≥ 1000 | met |
+| output move for ±0.9 nA DC (mV) | dc | 3 drawn | 0.115 | 0.099 | 0.082 | ≤ 20 | met; ≤ 0.101 over 20 samples at tt, ≤ 0.131 over 10 at ss_cold and ff_hot (own) |
+| settled \|vout − vref\| at 70 °C, codes 0 and 17 (mV, own) | dc | 3 drawn | 0.05–1.89 | −0.04–0.18 | 0.09–1.57 | −2 to 2 | met |
+| low cutoff at code 0 (Hz) | cutoff | 3 drawn | 0.61 | 0.49 | 0.82 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
+| same, 20 samples at ss_cold and ff_hot (Hz, own) | cutoff | 3 drawn | | 0.45–0.57 | 0.76–0.91 | ≤ 1 | met |
+| low cutoff at code 255 (Hz) | cutoff | 3 drawn | 162 | 130 | 206 | ≥ 100 | met |
+| same, 20 samples at ss_cold and ff_hot (Hz, own) | cutoff | 3 drawn | | 117–151 | 189–233 | ≥ 100 | met |
+| settling from enable to 10 mV, 10 Hz code (ms) | settle | 3 drawn | 0.44 | 0.43 | 0.42 | ≤ 2 | met; ≤ 0.48 over 10 samples at tt |
+| same with ±0.9 nA of leakage from power-up (ms, own) | settle | 3 drawn | 0.79–0.80 | 0.69–0.86 | 0.71–0.72 | ≤ 2 | met; ≤ 0.91 over 10 samples at ss_cold, +0.9 nA |
+| \|vout − vref\| 2 ms after enable with ±0.9 nA (mV, own) | settle | 3 drawn | 1.57–1.59 | 1.59–1.61 | 1.42–1.43 | ≤ 10 | met |
+| same, fast held 1 ms from en as the specification's controller does (mV, own) | settle | 3 drawn | 1.00–2.12 | 1.04–2.15 | 1.04–1.50 | ≤ 10 | met |
+| settling after a late vdd, vddd first (ms, own) | order | 3 drawn | 0.39 | 0.39 | 0.37 | ≤ 2 | met; pre starts 58 µs after vdd |
+| input noise, 1 Hz–1 kHz, .noise estimate (pA rms) | noise | 3 drawn | 3.12 | 3.02 | 3.32 | ≤ 30 | met |
+| supply current, enabled (µA) | supply | 3 drawn | 78.1 | | | ≤ 100 at tt | met |
+| power-down current at 70 °C (nA) | supply | 3 drawn | 5.58 | 5.26 | 7.51 | ≤ 50 | met |
+| input current for 10 mV of vdd ripple, 1 Hz–1 kHz (pA, own) | ac | 3 drawn | 3.33 | 3.04 | 5.46 | ≤ 10 | met |
+| same for 10 mV on vref, at 1 kHz (pA, own) | ac | 3 drawn | 133 | 140 | 125 | reported | |
+| same for 10 mV on vss, vdd and vref held, at 1 kHz (pA, own) | ac | 3 drawn | 14.7 | 16.2 | 11.9 | reported | |
+| vout peak after a 10 mV vdd step, 1 µs edges (mV, own) | ac | 3 drawn | 3.73 | 3.24 | 6.97 | reported | |
+| white vref noise whose input share is 3 pA rms (µV/√Hz, own) | ac | 3 drawn | 11.9 | 11.2 | 12.9 | reported | |
+| TIA loop phase margin (°) | stb | 3 drawn | 68.8 | 70.5 | 68.3 | ≥ 45 | met |
+| TIA loop with fast held (°) | stb | 3 drawn | 53.8 | 56.2 | 52.4 | ≥ 45 | met |
+| TIA loop with pre held, electrode open (°, own) | stb | 3 drawn | 49.1 | 47.7 | 48.8 | ≥ 45 | met |
+| integrator amplifier loop (°) | stb | 3 drawn | 63.4 | 65.2 | 61.0 | ≥ 45 | met |
+| transconductor stages A3, A4 (°) | stb | 3 drawn | 84.5, 63.2 | 87.3, 67.2 | 80.7, 58.3 | ≥ 45 | met |
+| output buffer, 10 pF (°) | stb | 3 drawn | 66.7 | 70.5 | 62.0 | ≥ 45 | met |
+| bias start-up, ramp or en edge (µs) | startup | schematic | 6.7 | 7.4 | 6.1 | ≤ 50 | met |
+| A1 open-loop gain at 1 µA (dB, own) | a1_gain; ota_in.toml | schematic; extracted | 118.8 | 121.5 | 109.9 | ≥ 100 | met |
 | rppd noise against √(4kTR) (own) | rppd_noise | schematic | 1.000 | 1.000 | 1.000 | 0.95–1.05 | met |
 | core current gain against 1/400 at 250 Hz (%, own) | gain (signoff/tcore.toml) | extracted | −0.011 | −0.009 | −0.018 | ±1 | met |
+| integrator's cutoff at code 17, integ alone (Hz, own) | integ.toml | extracted | 10.98 | 10.76 | 11.01 | 7.03–18 | met |
 | wake controller against its model (mismatching cycles) | logic | RTL, Icarus | 0 | | | 0 | met |
 | wake controller outputs unknown after reset | logic | RTL, Icarus | 0 | | | 0 | met |
-| model transimpedance against the transistors at 250 Hz (%) | model | blocks; whole macro | 1.20 | 1.04 | 1.36 | ≤ 3 | met |
-| linearity error at 0.8 nApp, on the model (%) | model | blocks | 0.0005 | 0.0010 | 0.0004 | ≤ 1.1 (stretch) | met |
+| model transimpedance against the transistors at 250 Hz (%) | model | blocks; whole macro | 1.16 | 0.99 | 1.33 | ≤ 3 | met |
+| linearity error at 0.8 nApp, on the model (%) | model | blocks | 0.0006 | 0.0011 | 0.0012 | ≤ 1.1 (stretch) | met |
 | wake controller flow: violations; setup, hold slack (ns); derate (%) | flow | routed, slow and fast Liberty | 0; 99.62, 0.119; 5 | | | 0; ≥ 0, ≥ 0; ≥ 5 | met |
 
-The same run prints more figures. The function bench's THD at 0.8 nApp is 0.17 % at tt, and vx
-spans −0.027 to −0.229 V about vref with 0.5 nA of DC. The TIA's margin with pre held and the
-Randles source is 72°, 69° and 76°, and with the input open and pre low 75°, 76° and 73° (tt,
-ss_cold, ff_hot). The simulation's rppd resistors make
-thermal noise, so the noise figure counts them. Everything not yet met or built is listed in
-`signoff/pending`: R2's well leakage at 70 °C (review case V3), which no bench simulates yet, and
-the trimmed cutoff at ff_hot over mismatch (17 of 20 samples within 10 Hz ± 10 %, a run outside
-CI). The datasheet, docs/datasheet.md, gathers every row at each corner with its source, the
-trim, the wake, the model's curves and the layout.
+The same run prints more figures. The function bench's THD at 0.8 nApp is 0.24 % at tt, and vx
+spans −0.030 to −0.231 V about vref with 0.5 nA of DC. The TIA's margin with pre held and the
+Randles source is 103°, 98° and 108°, and with the input open and pre low 66°, 68° and 64° (tt,
+ss_cold, ff_hot). The simulation's rppd resistors make thermal noise, so the noise figure counts
+them. Nothing is open in `signoff/pending`. The datasheet, docs/datasheet.md, gathers every row
+at each corner with its source, the trim, the wake, the model's curves and the layout.
 
 The design review's long runs outside CI are in docs/records.md (A1's offset forced to ±3σ, the
 full leakage under the tone, the settled DC shift, the recovery from 2 nA), the specification's
 crossings (slow and cold at both supplies, fast and hot at the low supply, passives against
-transistors) in docs/crossings.md, where every row is met. The review's cases and the run that
-shows each are in docs/design_review.md, the failures met in design in docs/failures.md.
+transistors) in docs/crossings.md. Both were run on earlier commits, which each record names, and
+have not been run again since A1 went to 1 µA and fast mode gained Rg. The review's cases and the
+run that shows each are in docs/design_review.md, the failures met in design in docs/failures.md.
 
 ## Model
 
@@ -113,13 +127,13 @@ for the linearity. Its parameters come from block runs that the bench `model` ma
 corner through the sign-off netlists (benches/model): the bias cell's currents; the divider's
 segments and the trim switches at five common modes; A1 to A4 in place, each loaded as in the
 macro; A1's, A3's and A4's input noise; A1's and A2's static curves; the DAC with the integrator at
-codes 0, 17 and 255. The same run simulates the whole macro at 250 Hz. In the CI run the model
-reads 1.008, 1.102 and 0.915 GΩ against the transistors' 0.996, 1.091 and 0.903 GΩ (tt, ss_cold,
-ff_hot): 1.20, 1.04 and 1.36 % apart (model_agreement, ≤ 3 %). Its other figures beside the
-transistors' benches: noise 3.51, 3.44, 3.67 pA rms (noise bench 3.52, 3.45, 3.68); f_L at code 0
-0.57, 0.46, 0.76 Hz (cutoff bench 0.58, 0.46, 0.80) and at code 255 161, 126, 210 Hz (167, 129,
-221); upper edge 1937, 1618, 2331 Hz (ac bench 2037, 1708, 2441). Its linearity error at 0.8 nApp
-is below 0.001 % (model_linearity, stretch ≤ 1.1 %). A model bench run takes about 40 CPU-seconds a
+codes 0, 17 and 255. The same run simulates the whole macro at 250 Hz. In the run of the results
+table the model reads 1.001, 1.092 and 0.910 GΩ against the transistors' 0.990, 1.082 and 0.898 GΩ
+(tt, ss_cold, ff_hot): 1.16, 0.99 and 1.33 % apart (model_agreement, ≤ 3 %). Its other figures
+beside the transistors' benches: noise 3.09, 2.99, 3.28 pA rms (noise bench 3.12, 3.02, 3.32); f_L
+at code 0 0.61, 0.49, 0.80 Hz (cutoff bench 0.61, 0.49, 0.82) and at code 255 160, 128, 203 Hz
+(162, 130, 206); upper edge 1864, 1535, 2208 Hz (ac bench 2020, 1659, 2396). Its linearity error
+at 0.8 nApp is at most 0.0012 % (model_linearity, stretch ≤ 1.1 %). A model bench run takes about 40 CPU-seconds a
 corner. `make model-records` runs the long records on the model at tt (the linearity against the
 input's amplitude up to the amplifiers' range, the noise density from 0.1 Hz to 100 kHz with its
 parts); docs/records.md keeps them.
@@ -140,26 +154,32 @@ if every check has Tz within 1 GΩ ± 5 % and f_L within 10 Hz ± 10 %.
 The cutoff's tolerance, 10 Hz ± 10 %, is the project's own (rows cutoff_trimmed and
 cutoff_trimmed_mismatch): a code step near code 17 is 5.6 %, so the nearest code lands within
 2.8 %; the two-point estimate reads 1–2 % below the edge found from the peak; and the trimmed edge
-moves by +4 %/−3 % over 0–70 °C and 3.0–3.6 V at tt (mostly with the supply). The CI run used
-nearly all of it: the worst of the 20 samples at tt reads 9.93 % (code 15, at 0 °C and 3.6 V), the
-nominal corners at most 4.1, 5.2 and 6.5 % (tt, ss_cold, ff_hot). The trimmed Tz error is at most
-0.94, 1.11 and 1.23 % over the range at the corners and 1.35 % over the samples; the yield is 20 of
-20. `make trim-corners` runs the same procedure over 20 samples at ss_cold and at ff_hot, outside
-CI (docs/records.md): 20 of 20 at ss_cold (worst cutoff 8.9 %, Tz 1.6 %), but 17 of 20 at ff_hot,
-where three samples end 10.2–12.2 % high at 0 °C and 3.6 V, since the cutoff there rises about
-5 % with the supply and 4 % from 70 °C to 0 °C. That miss is open in `signoff/pending`
-(trim_cutoff_ff_hot).
+moves by a few per cent over 0–70 °C and 3.0–3.6 V at each corner. In the run of the results
+table the worst of the 20 samples at tt reads 5.9 % (sample 18, over its three checks), the
+nominal corners at most 5.1, 2.3 and 3.1 % (tt, ss_cold, ff_hot). The trimmed Tz error is at most
+1.51, 2.08 and 0.57 % over the range at the corners and 1.71 % over the samples and their two extremes; the yield is 20
+of 20. `make trim-corners` runs the same procedure over 20 samples at ss_cold and at ff_hot,
+outside CI (docs/records.md, on the DAC of commit af9dbba, before A1 went to 1 µA and fast mode
+gained Rg): 20 of 20 at both, worst cutoff error 5.65 % at ss_cold and 5.08 % at ff_hot.
 
 ## Layout
 
-The feedback transconductor is drawn in Magic by one Tcl script (layout/tcore.tcl): the rppd
-divider in one array with its matched units interleaved about a common centre and dummies at both
-ends, A3 and A4 with interdigitated input pairs, the trim switches at the n3 end, and a substrate
-guard ring. `signoff run signoff/tcore.toml` passes DRC, LVS and capacitance extraction, and the
-planted layout fault (a unit of the attenuator wired into the wrong leg) is caught by LVS. The core
-measures 104,648 µm² (tcore.area_um2 in the same run). docs/layout.md describes the floorplan.
+Three blocks are drawn in Magic, each by one Tcl script (layout/*.tcl, shared procedures in
+layout/draw.tcl), and each passes DRC, LVS and capacitance extraction in its own configuration
+(signoff/tcore.toml, ota_in.toml, integ.toml), whose short bench runs on the extraction. The
+feedback transconductor (tcore): the rppd divider in one array with its matched units interleaved
+about a common centre and dummies at both ends, A3 and A4 with interdigitated input pairs, the
+trim switches at the n3 end, and a substrate guard ring; the planted layout fault (a unit of the
+attenuator wired into the wrong leg) is caught by LVS. A1 with Cf (ota_in): the input pair
+common-centroid in two rows with end dummies in its own n-well on the tail, Cf beside the inn pin.
+The integrator (integ): R2's four stages side by side, C2 as two 5 pF cmim, every well of R2 on
+vref. Areas in the same run: tcore 105,407 µm², ota_in 50,023 µm², integ 46,980 µm². The other
+leaf cells (bias, DAC, buffer, A2, precharge, fastgain, level shifters) are schematics.
+docs/layout.md describes the floorplans.
 
 ![tcore layout](docs/tcore_layout.png)
+![ota_in layout](docs/ota_in_layout.png)
+![integ layout](docs/integ_layout.png)
 
 ## Pins
 
@@ -172,7 +192,7 @@ measures 104,648 µm² (tcore.area_um2 in the same run). docs/layout.md describe
 | vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
 | en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
 | pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref |
-| fast | in, vddd | 0/1 | 1 = fast settle: f_L ≈ 1 kHz for any code |
+| fast | in, vddd | 0/1 | 1 = fast settle: transimpedance 500 MΩ (Rg) and 1.75 µA more I_ctl; held 1 ms from en it settles ±0.9 nA of leakage (settle_leak_fast_1ms) |
 | ok | out, vddd | 0/1 | bias good |
 | tz[3:0] | in, vddd | static | Ra trim, 1.76 % a step, default 8 |
 | fc[7:0] | in, vddd | static | f_L ≈ 0.55 Hz·(code + 1), default 17 (10 Hz) |
@@ -206,8 +226,8 @@ on a 100 × 100 µm die (58 cells, 13 of them flops), runs the platform's KLayou
 the routed design with its extracted parasitics. The repair and the timing use the slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty of the standard cells, which bound vddd, with a
 5 % derate (`set_timing_derate -early 0.95 -late 1.05` in flow/constraint.sdc). The derate is
-measured back from OpenSTA as the ratio of a register path's arrival with and without it. In the CI
-run of commit 9896299 the bench `flow` printed 0 violations (0 from the detailed router, 0 antenna
+measured back from OpenSTA as the ratio of a register path's arrival with and without it. In the run of
+the results table the bench `flow` printed 0 violations (0 from the detailed router, 0 antenna
 nets, 0 from KLayout), a worst setup slack of 99.62 ns at the slow corner (the 100 ns bound on the
 asynchronous ok; clocked paths have about 30.5 µs), a worst hold slack of 0.119 ns at the fast
 corner and a derate of 5 %, so the four flow rows are met. KLayout's 15 errors of the global
@@ -230,14 +250,17 @@ make check       # the tests: unit tests of the measurement code, then signoff r
 
 CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
 `make check`, which runs the four configurations in signoff/ side by side. The CI run of commit
-f11f717 in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
-macro bench, their fingers joined by layout/merge.py) took 26 minutes 39 seconds of wall time and
-192 CPU-minutes (11429 s user, 115 s system) on 8 cores, with SIGNOFF PASS on all four. That is
-over the project's CI budget of 150 CPU-minutes and 25 minutes: unmet. Attempts so far: the
-configurations side by side; the drawn blocks' parallel fingers joined (a settle run 87 s instead
-of 135 s alone; the whole CI 263 CPU-minutes before, 192 after). Where the time goes (that run):
-settle 46 CPU-minutes over 29 runs, trim 40 over 41, cutoff 36 over 43, dc 29 over 49, function
-15 over 3. The earlier run of commit 9896299 (core alone extracted) took 128 CPU-minutes.
+0f5da4f in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
+macro bench, their fingers joined by layout/merge.py) took 201 CPU-minutes (11956 s user, 110 s
+system) on 8 cores, with SIGNOFF PASS on all four; its wall time, 37 minutes 16 seconds, is not
+a figure of the CI alone, since another sign-off run shared the machine for about 20 minutes of
+it. The run of commit f11f717, alone on the machine, took 192 CPU-minutes and 26 minutes 39
+seconds. That is over the project's CI budget of 150 CPU-minutes and 25 minutes: unmet. Attempts
+so far: the configurations side by side; the drawn blocks' parallel fingers joined (a settle run
+87 s instead of 135 s alone; the whole CI 263 CPU-minutes before, 192 after). Where the time goes
+(run of commit f11f717): settle 46 CPU-minutes over 29 runs, trim 40 over 41, cutoff 36 over 43,
+dc 29 over 49, function 15 over 3; the row settle_leak_fast_1ms adds 6 settle runs, about
+8 CPU-minutes. The earlier run of commit 9896299 (core alone extracted) took 128 CPU-minutes.
 
 Outside CI: `make crossings` and `make records` (the review's long runs), `make trim-corners` (the
 trim over mismatch at the extreme corners), `make model-records` (the model's long records), and

@@ -8,9 +8,9 @@ Req = M1·M2·Ra/k = 20 · 20 · 625 kΩ · 4, so it rests on matched ratios of 
 than on a giant resistor. The analog core is sg13_hv only, 3.0–3.6 V, 0–70 °C.
 
 Every figure here comes from {{run}}, unless its line names another run. Sources: "transistors"
-is the whole macro in ngspice with the drawn core (tcore: divider, A3, A4, trim switches) and the
-drawn input amplifier (ota_in: A1 with Cf) as their extracted netlists and the other leaf cells as
-schematics; "model" is vitrim.model with its
+is the whole macro in ngspice with the three drawn blocks (tcore: divider, A3, A4, trim switches;
+ota_in: A1 with Cf; integ: R2 and C2 with their clamps) as their extracted netlists and the other
+leaf cells as schematics; "model" is vitrim.model with its
 parameters from block runs at the same corner (bench model); "RTL" is the wake controller in
 Icarus; "flow" is the stock OpenROAD flow of the wake controller. Corners: tt (3.3 V, 27 °C),
 ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °C).
@@ -26,14 +26,17 @@ ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °
 | vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
 | en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
 | pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref |
-| fast | in, vddd | 0/1 | 1 = fast settle: f_L ≈ 1 kHz for any code |
+| fast | in, vddd | 0/1 | 1 = fast settle: transimpedance 500 MΩ (Rg) and 1.75 µA more I_ctl; held 1 ms from en it settles ±0.9 nA of leakage (settle_leak_fast_1ms) |
 | ok | out, vddd | 0/1 | bias good |
 | tz[3:0] | in, vddd | static | Ra trim, 1.76 % a step, default 8 |
 | fc[7:0] | in, vddd | static | f_L ∝ code + 1 (about 0.58 Hz·(code + 1) at tt), default 17 |
 
 In the passband vout − vref = −Req·I_in. Below f_L the integrator (A2, C2, the pseudo-resistor R2
 set by the DAC) nulls any DC at vout; the upper edge is set by A1's gain-bandwidth with Cf and the
-electrode's double layer.
+electrode's double layer. While fast is held, Rg (4 Ra) from vout into the transconductor halves
+the transimpedance, so the DC loop, with 1.75 µA more I_ctl, settles a step of leakage in under
+0.9 ms without ringing; A1 runs at 1 µA all the time, since a change of its bias in operation would
+step its offset onto vout.
 
 ## Wake
 
@@ -45,11 +48,12 @@ raises en on en_req, waits for the bias-good flag ok through two flops, then hol
 ![wake transient](datasheet_wake.png)
 
 The plot is the settle bench at tt (transistors, fc code 17, the controller in ngspice's d_cosim,
-vout clipped at ±60 mV to show the settling): vout is within 10 mV of vref 0.64 ms after enable
-(0.65 ms at ss_cold, 0.60 ms at ff_hot; at most 0.78 ms over 10 mismatch samples at tt). With
-±0.9 nA of DC electrode leakage flowing from power-up it settles in 1.11, 1.23 and 1.22 ms (tt,
-ss_cold, ff_hot; at most 1.64 ms over 10 samples at ss_cold with +0.9 nA), and with vddd up first
-and vdd late in 0.59–0.60 ms from the end of the vdd ramp.
+vout clipped at ±60 mV to show the settling): vout is within 10 mV of vref 0.44 ms after enable
+(0.43 ms at ss_cold, 0.42 ms at ff_hot; at most 0.48 ms over 10 mismatch samples at tt). With
+±0.9 nA of DC electrode leakage flowing from power-up it settles in at most 0.80, 0.86 and 0.72 ms
+(tt, ss_cold, ff_hot; at most 0.91 ms over 10 samples at ss_cold with +0.9 nA), and 1.0 to 2.2 mV
+remain 2 ms after enable when fast is held only 1 ms from en, as the specification's controller
+holds it. With vddd up first and vdd late it settles in 0.37–0.39 ms from the end of the vdd ramp.
 
 ## Transimpedance and band
 
@@ -57,24 +61,24 @@ and vdd late in 0.59–0.60 ms from the end of the vdd ramp.
 
 Solid lines: the transistors' |Tz| at the default codes (tz 8, fc 17) through the Randles source;
 dashed: the model at the same corner, its parameters from the block runs of the same bench run.
-At 250 Hz the model reads 1.008, 1.102 and 0.915 GΩ against the transistors' 0.996, 1.091 and
-0.903 GΩ (tt, ss_cold, ff_hot): 1.20, 1.04 and 1.36 % apart, within the specification's 3 %. The
-untrimmed transimpedance in the whole-circuit transient (function bench) is 0.991, 1.087 and
-0.897 GΩ. The upper −3 dB edge on the transistors (ac bench) is 2037, 1708 and 2441 Hz; the
-model puts it at 1937, 1618 and 2331 Hz, about 5 % low, since its A1 is the measured gain alone.
-The model's linearity error at 0.8 nApp is below 0.001 % at every corner: the rppd's voltage
+At 250 Hz the model reads 1.001, 1.092 and 0.910 GΩ against the transistors' 0.990, 1.082 and
+0.898 GΩ (tt, ss_cold, ff_hot): 1.16, 0.99 and 1.33 % apart, within the specification's 3 %. The
+untrimmed transimpedance in the whole-circuit transient (function bench) is 0.987, 1.081 and
+0.893 GΩ. The upper −3 dB edge on the transistors (ac bench) is 2020, 1659 and 2396 Hz; the
+model puts it at 1864, 1535 and 2208 Hz, 7–8 % low, since its A1 is the measured gain alone.
+The model's linearity error at 0.8 nApp is at most 0.0012 % at every corner: the rppd's voltage
 coefficient is a few ppm/V, and A1 and A2 stay on the flat part of their static curves (the
-transient function bench reads a THD of 0.17 % at tt, which includes the band edges and the
+transient function bench reads a THD of 0.24 % at tt, which includes the band edges and the
 simulator's own steps).
 
 ![low cutoff against code](datasheet_fl.png)
 
 The model's cutoff g2/(2π C2) against the fc code, with I_ctl = I_u (1 + code) from the DAC
 block run and R2's conductance per unit of current from the integrator's: f_L ∝ 1 + code. On the
-transistors (cutoff bench) code 0 gives 0.58, 0.46 and 0.80 Hz and code 255 gives 167, 129 and
-221 Hz (tt, ss_cold, ff_hot); over 20 mismatch samples code 0 stays at or below 0.87 Hz at ff_hot
-and code 255 at or above 109 Hz at ss_cold. The model's own edges at codes 0 and 255 are 0.57 and
-161 Hz at tt (0.46 and 126 at ss_cold, 0.76 and 210 at ff_hot).
+transistors (cutoff bench) code 0 gives 0.61, 0.49 and 0.82 Hz and code 255 gives 162, 130 and
+206 Hz (tt, ss_cold, ff_hot); over 20 mismatch samples code 0 stays at or below 0.91 Hz at ff_hot
+and code 255 at or above 117 Hz at ss_cold. The model's own edges at codes 0 and 255 are 0.61 and
+160 Hz at tt (0.49 and 128 at ss_cold, 0.80 and 203 at ff_hot).
 
 ## Noise
 
@@ -83,8 +87,8 @@ and code 255 at or above 109 Hz at ss_cold. The model's own edges at codes 0 and
 The model's input-referred noise density at tt, lowest cutoff code, with its parts: the Randles
 cell's own (4kT Re Y_s), the transconductor's output resistors MRb1 and Rb1 (41 fA/√Hz, the floor
 of the technique), A1's voltage noise against the electrode's admittance (which rises with
-frequency through C_dl), and A3 and A4. Integrated from 1 Hz to 1 kHz the model gives 3.51, 3.44
-and 3.67 pA rms, and the transistors' .noise estimate (noise bench) 3.52, 3.45 and 3.68 pA rms
+frequency through C_dl), and A3 and A4. Integrated from 1 Hz to 1 kHz the model gives 3.09, 2.99
+and 3.28 pA rms, and the transistors' .noise estimate (noise bench) 3.12, 3.02 and 3.32 pA rms
 (tt, ss_cold, ff_hot), against the specification's 30 pA. The macro is clocked only by its wake
 controller, which is idle in operation; ngspice has no periodic noise analysis, so the figure is a
 .noise estimate.
@@ -120,15 +124,14 @@ against 10 Hz ± 10 % (the project's tolerance: half a code step near code 17 is
 two-point estimate reads 1–2 % below the edge found from the peak, and the edge moves about
 +4 %/−3 % over 0–70 °C and 3.0–3.6 V at tt).
 
-In the CI run, pre-trim Tz at 27 °C is 0.996, 1.095 and 0.895 GΩ (tt, ss_cold, ff_hot) with
-σ/mean 0.23 % over 20 mismatch samples at tt. After trim the Tz error is at most 0.94, 1.11 and
-1.23 % over 0, 27, 70 °C and 3.0, 3.6 V, and the cutoff's at most 4.1, 5.2 and 6.5 %. Over the 20
-samples at tt, each checked at 27 °C and 3.3 V and at the two corners of the range that bound it
-(0 °C with 3.6 V, 70 °C with 3.0 V), the worst Tz error is 1.35 % and the worst cutoff error
-9.93 % (one sample at code 15, at 0 °C and 3.6 V): the yield is 20 of 20. Outside CI, `make trim-corners` (docs/records.md) gives 20 of 20 at ss_cold (worst cutoff error
-8.9 %, Tz 1.6 %) and 17 of 20 at ff_hot: there three samples end 10.2–12.2 % high at 0 °C and
-3.6 V, since the cutoff at that corner rises about 5 % with the supply and 4 % from 70 °C to 0 °C.
-That miss is open.
+In the run named above, pre-trim Tz at 27 °C is 0.990, 1.086 and 0.891 GΩ (tt, ss_cold, ff_hot)
+with σ/mean 0.19 % over 20 mismatch samples at tt. After trim the Tz error is at most 1.51, 2.08
+and 0.57 % over 0, 27, 70 °C and 3.0, 3.6 V, and the cutoff's at most 5.1, 2.3 and 3.1 %. Over the
+20 samples at tt, each checked at 27 °C and 3.3 V and at the two corners of the range that bound it
+(0 °C with 3.6 V, 70 °C with 3.0 V), the worst Tz error is 1.71 % and the worst cutoff error 5.9 %:
+the yield is 20 of 20. Outside CI, `make trim-corners` (docs/records.md, commit af9dbba, before A1
+went to 1 µA and fast mode gained Rg) gave 20 of 20 at ss_cold and at ff_hot, worst cutoff error
+5.65 % and 5.08 %.
 
 ## Wake controller: logic and flow
 
@@ -144,18 +147,23 @@ lives in the chip's always-on domain, outside the macro's power-down figure.
 
 ## Layout
 
-The core (divider, A3, A4, trim switches) is drawn by one Magic Tcl script with its matched rppd
-units interleaved about a common centre, dummies at both ends and a guard ring; it passes DRC, LVS
-and extraction in `signoff run signoff/tcore.toml`. The core measures 104,648 µm².
+Three blocks are drawn in Magic, each by one Tcl script, and each passes DRC, LVS and extraction in
+its own configuration (`signoff run signoff/tcore.toml`, `ota_in.toml`, `integ.toml`). The core
+(divider, A3, A4, trim switches) has its matched rppd units interleaved about a common centre,
+dummies at both ends and a guard ring: 105,407 µm².
 
 ![tcore layout](tcore_layout.png)
 
-A1 with Cf (ota_in) is drawn by its own script: the input pair common-centroid in two rows
-(ABBAABBA over BAABBAAB) with end dummies in its own n-well on the tail, the NMOS mirror alike in
-two columns, Cf beside the inn pin with inn guarded by vref lines; it passes DRC, LVS and
-extraction in `signoff run signoff/ota_in.toml`, and measures 50,023 µm² (ota_in.area_um2).
+A1 with Cf (ota_in): the input pair common-centroid in two rows (ABBAABBA over BAABBAAB) with end
+dummies in its own n-well on the tail, the NMOS mirror alike in two columns, Cf beside the inn pin
+with inn guarded by vref lines: 50,023 µm².
 
 ![ota_in layout](ota_in_layout.png)
+
+The integrator (integ): R2's four stages side by side, C2 as two 5 pF cmim, every well of R2 on
+vref: 46,980 µm².
+
+![integ layout](integ_layout.png)
 
 ## Every row
 

@@ -30,17 +30,17 @@ table, those of the long runs outside CI in docs/records.md and docs/crossings.m
 
 | Case | Failing case | Severity | Fix | Shown by |
 |---|---|---|---|---|
-| R1 | With fast mode the wake response is third order: s³ + √2·ωn·s² + ωn²·s + ωL·ωn². With the upper edge at 2.0 kHz (ac bench, tt) and the fast cutoff at 1.05 kHz, the slow pair has a damping of about 0.32 and a time constant near 0.34 ms, so about a tenth of the offset-induced error is left when fast ends. | major | The fast cutoff was set near 0.3 of the upper edge (600 Hz, the DAC's fast device Mpf 32 µm instead of 56 µm), which raises the damping to about 0.58. | settle, settle_mismatch and stability_tia_fast rows. With the DAC's fast device back at 56 µm (1.05 kHz) the settle bench at tt missed in the nominal run and in all 10 samples, vout still 29 to 63 mV off at 3 ms; at 600 Hz the same netlists settled in 0.97 to 1.29 ms, and with the integrator fixes of D3 in 0.12 to 0.90 ms. |
+| R1 | With fast mode the wake response is third order: s³ + √2·ωn·s² + ωn²·s + ωL·ωn². With the upper edge at 2.0 kHz (ac bench, tt) and the fast cutoff at 1.05 kHz, the slow pair has a damping of about 0.32 and a time constant near 0.34 ms, so about a tenth of the offset-induced error is left when fast ends. | major | The fast cutoff was set near 0.3 of the upper edge (600 Hz, the DAC's fast device Mpf 32 µm instead of 56 µm), which raises the damping to about 0.58. D5 later replaced this: fast mode halves the transimpedance and the fast current is 1.75 µA. | settle, settle_mismatch and stability_tia_fast rows. With the DAC's fast device back at 56 µm (1.05 kHz) the settle bench at tt missed in the nominal run and in all 10 samples, vout still 29 to 63 mV off at 3 ms; at 600 Hz the same netlists settled in 0.97 to 1.29 ms, and with the integrator fixes of D3 in 0.12 to 0.90 ms. |
 | R2 | The drawn core held only the rppd divider, so the extracted ac and noise benches would contain no extracted transistor and no coupling between the amplifiers and n3, n4, v4 or iin. | major | The core is to be drawn with A3, A4 and the trim switches beside the divider as one block, whose extraction the ac and noise benches use. | the core is drawn (docs/layout.md); the ac, noise and stb benches simulate its extraction at every corner. |
 
 ## Third review
 
 | Case | Failing case | Severity | Fix | Shown by |
 |---|---|---|---|---|
-| V1 | The cutoff at code 255 had 10 % margin at ss_cold, and one 1/4 µm device set every code's current: σ(f_L) of 5.6 % over 20 samples put the 3σ part at 92 Hz against 100 Hz. | major | Every ratio of the DAC is built from identical 2/8 µm units: Mp1 and Mu of nine units each (three in parallel, three in series), the binary branches of 2^i units. Mn0 has 29 units, which raises the unit current to 0.54 nA, so code 255 rises at ss_cold while code 0 stays below 1 Hz at ff_hot. | cutoff_low_end_mismatch and cutoff_high_end_mismatch rows, 20 samples at ss_cold and ff_hot, in CI: code 255 109 to 142 Hz at ss_cold (σ 5.5 %, mean 3.9σ above 100 Hz), code 0 0.71 to 0.87 Hz at ff_hot. The rest of the spread is now R2's own (its follower pair). |
-| V2 | From enable with ±0.9 nA of leakage, pre holds C2 shorted and fast has 0.79 ms to remove I_dc·1 GΩ: 11 to 12 mV off at 3 ms at ff_hot, 32 mV at ss_cold. | major | pre lasts 3 cycles (92 µs; the precharge settles in about 50 µs) and fast 52 cycles from the start of pre, so fast runs 1.5 ms after pre and builds vx for the leakage. ready stays at 66 cycles. | settle_leak rows at every corner with both signs, and 10 samples at the worst corner and sign, in CI: 1.11 to 1.23 ms at the three corners, at most 1.64 ms over the samples at ss_cold with +0.9 nA, at most 2.2 mV left 2 ms after enable. |
-| V3 | R2's stage wells leak into y at 70 °C and the MOS models carry no well diode; at code 0 (R2 ≈ 22 GΩ) 0.1 to 0.3 pA a stage gives tens of mV at vout. | major | Open. The wells are to leave R2's middle nodes. With the kit's n-well diode (isolbox) on each well the dc bench reads vout −103 mV (code 0) and −6.6 mV (code 17) from vref at ff_hot, with gmin lowered to 1e-14 so that the simulator's own junction conductance does not swamp the leakage (docs/failures.md). | dc bench at ff_hot at codes 0 and 17 with the diodes, a run outside CI; pending (v3_well_diodes). |
-| V4 | With the electrode open and pre held, the precharge capacitor brings A1 near unity noise gain (about 38° by hand). | major | A damping branch from iin to vref while pre is held (a transmission gate, about 8 kΩ of rppd and 4 × 5 pF of cmim), and the precharge capacitor halved to 2.3 pF. A series resistor on the iin side traded this loop against the pre-held loop with the Randles source. | stability_tia_pre_open row at every corner, in CI: 58.3°, 58.2° and 56.5° (first measured 6.8° at tt, well below the hand estimate); 52.1° at the crossing ss_bcs. |
+| V1 | The cutoff at code 255 had 10 % margin at ss_cold, and one 1/4 µm device set every code's current: σ(f_L) of 5.6 % over 20 samples put the 3σ part at 92 Hz against 100 Hz. | major | Every ratio of the DAC is built from identical 2/8 µm units: Mp1 and Mu of nine units each (three in parallel, three in series), the binary branches of 2^i units. Mn0 has 29 units, which raises the unit current to 0.54 nA, so code 255 rises at ss_cold while code 0 stays below 1 Hz at ff_hot. | cutoff_low_end_mismatch and cutoff_high_end_mismatch rows, 20 samples at ss_cold and ff_hot, in the run of the README's results table: code 255 117 to 151 Hz at ss_cold, code 0 0.76 to 0.91 Hz at ff_hot. The rest of the spread is now R2's own (its follower pair). |
+| V2 | From enable with ±0.9 nA of leakage, pre holds C2 shorted and fast has 0.79 ms to remove I_dc·1 GΩ: 11 to 12 mV off at 3 ms at ff_hot, 32 mV at ss_cold. | major | pre lasts 3 cycles (92 µs; the precharge settles in about 50 µs) and fast 52 cycles from the start of pre, so fast runs 1.5 ms after pre and builds vx for the leakage. ready stays at 66 cycles. | settle_leak rows at every corner with both signs, and 10 samples at the worst corner and sign, in the run of the README's results table (after D5): 0.69 to 0.86 ms at the three corners, at most 0.91 ms over the samples at ss_cold with +0.9 nA, at most 1.6 mV left 2 ms after enable. |
+| V3 | R2's stage wells leak into y at 70 °C and the MOS models carry no well diode; at code 0 (R2 ≈ 22 GΩ) 0.1 to 0.3 pA a stage gives tens of mV at vout. | major | Every p+ diffusion of R2's stages (Ma, Mb, D, Mz, Mcm) sits in one well on vref, where every node of R2 sits at DC, so no junction on y or R2's inner nodes is biased; three earlier attempts with well diodes are in docs/failures.md. | settled_offset row (dc bench at 70 °C, codes 0 and 17, every corner), in the run of the README's results table: −0.04 to 1.89 mV against ±2 mV; tests/test_bodies.py reads every well of the drawn integ from its extraction. |
+| V4 | With the electrode open and pre held, the precharge capacitor brings A1 near unity noise gain (about 38° by hand). | major | A damping branch from iin to vref while pre is held (a transmission gate, about 8 kΩ of rppd and 4 × 5 pF of cmim), and the precharge capacitor halved to 2.3 pF. A series resistor on the iin side traded this loop against the pre-held loop with the Randles source. | stability_tia_pre_open row at every corner: 49.1°, 47.7° and 48.8° in the run of the README's results table, with A1 at 1 µA since D5 (58.3°, 58.2° and 56.5° at 0.5 µA; first measured 6.8° at tt, well below the hand estimate). |
 | V5 | With A3 and A4 inside the drawn block, the stb bench could not break their loops. | minor | A3's and A4's inverting inputs are pins of tcore (n3_inn, n4_inn), joined to n3 and n4 in the top level. | stability_gm1 and stability_gm2 rows, broken at those pins on the extracted core at every corner. |
 
 ## Found in design
@@ -51,3 +51,4 @@ table, those of the long runs outside CI in docs/records.md and docs/crossings.m
 | D2 | A2's inverting-input device, with its well at vdd, put about 2.3 pF on y; vx then read 1.235·va and the transimpedance was 19 % low. | major | The input pair's wells sit on their common source. A 2 pF cmim on A2's inp holds the attenuator tap, which the wells' capacitance to the tail had coupled to it (the integrator loop's margin had fallen to 33°). | function_typical and stability_integrator rows. |
 | D3 | C2 kept about 130 mV from the wake transient while pre held va at vref, and drove 0.5 nA into iin when pre ended; fast mode ended on its overshoot and 7 mV remained at 3 ms. The fast-to-normal step of I_ctl put another 4 mV on vout through the pseudo-resistor's gates. | major | C2 is shorted while pre is held (pre_hb, a new port of integ); a 60 fF cmim from y to the keeper diode nref gives back the charge that the gates inject at the end of fast mode. | settle row at every corner. |
 | D4 | With vdd absent the ok down-shifter read its own first stage as 0 and gave ok = 1, so the controller counted before the analog supply was up, the second half of DR7. | major | Both stages of lvlshift_dn invert on vddd; the first takes ok_h on its hv gates. | order_pre_after_vdd row. |
+| D5 | Fast held 1 ms from enable, ±0.9 nA: 19.5 mV off at 2 ms (ff_hot); the fast loop rang. | major | While fast, Rg halves the transimpedance; A1 runs at twice its GBW; fast current 1.75 µA. | settle_leak_fast_1ms row. |

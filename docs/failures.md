@@ -589,3 +589,44 @@ pivot choice of the solver, not the circuit: the same deck with pivrel 0.1 (or 0
 point by Newton in 7 s, f_L 0.8538 Hz at code 0 both ways. Fix: vitrim/opstart.simulate tries such
 an analysis once more with pivrel 0.1 and holds the retry to the same check (tests/test_opstart.py).
 The next clean-clone CI (commit f11f717) passed every row, with that sample through the retry.
+
+## Wake with leakage when fast is held for the specification's 1 ms
+
+The specification's controller holds fast for 1 ms after enable. With ±0.9 nA of leakage from
+power-up and fast held from en to en + 1 ms (pre as vitrim_wake raises it, 3 to 6 cycles after en),
+the settle bench read 19.5 and 18.4 mV at ff_hot 2 ms after en_req, against 10 mV (whole macro,
+tcore, ota_in and integ extracted). vitrim_wake's 52 cycles of fast had hidden it: fast then ends
+1.64 ms after en_req. The settle_leak_fast_1ms row of signoff/vitrim.toml now runs this case at
+every corner with both signs (settle bench, tfast = 1m).
+
+Cause. When pre ends the loop must build the integral on C2 to I_dc·250 MΩ (0.21 to 0.25 V) in
+the 0.82 ms of fast that are left, and what is not built then decays at the 10 Hz cutoff: 1 mV of
+integral left is 4 mV at vout. The loop's speed is bounded by the TIA's own upper pair (Cf's pole
+Req·Cf = 114 µs): with the fast cutoff near 0.36 of the upper edge the integral overshot by 18 mV
+at ff_hot and was still swinging at fast's end, and at ss_cold R2's pseudo-resistor ran at its
+saturated current (va reached 0.2 V against its linear range of about 8 UT), so the integral
+arrived at the target just when fast ended. Read as the integral's error at fast's end, against the
+fast current in 2 µm units of Mpf (32 was the design), settle bench, +0.9 nA: ss_cold +11.9 (28),
++1.3 (32), −9.1 (36), −12.7 (40) mV; ff_hot +6.7 (20), +2.5 (24), +3.5 (28), +5.7 (32) mV. No fast
+current settled both corners, and ss_cold's pass at 32 units was a zero crossing of a moving
+integral.
+
+Attempts. (1) A lower fast current (24 units) for damping: ff_hot 10.2 mV, ss_cold 110 mV
+(slew-limited). (2) A1's bias doubled only while fast: in runs with an ideal switch and with an
+ideal 20 µs ramp the loop ran to the rails as fast ended: a step of A1's offset reaches vout
+multiplied by C_in/Cf (about 9000), so A1's bias may not change in operation. (3) An ideal
+current added to I_ctl after pre and decaying (τ 0.15 and 0.3 ms): 9 to 53 mV. (4) A1 at twice
+its GBW alone, all the time (two copies of its bias output): the integral's overshoot at ss_cold
+stayed −13 mV at 40 units, since Cf's pole, not A1, sets the lag.
+
+Fix. While fast, Rg (2.5 MΩ of rppd, 4 Ra) joins vout to n3 through a transmission gate on the n3
+side (cell fastgain): the transconductor's proportional gain doubles and the transimpedance is
+500 MΩ, which halves Cf's pole, while C2's integral path is unchanged. A1 runs at 1 µA all the
+time (MO1B in the bias block; GBW 42 MHz at tt, a1_gain bench), so the upper pair in fast mode sits
+at about twice wn with Cf's damping, and the DAC's fast current is 1.75 µA (112 units; 96 and 128
+both settled in the ideal-switch runs). Settle bench, tfast = 1m, ±0.9 nA, schematic of the other
+cells with the three drawn blocks extracted: settled by 0.80, 0.79 ms (tt), 0.86, 0.69 ms
+(ss_cold), 0.72, 0.71 ms (ff_hot), 1.0 to 2.2 mV off 2 ms after en_req. The enabled supply current
+at tt rose from 56.2 to 78.1 µA (supply bench), and the margin of the TIA loop with pre held and
+the electrode open fell from 58.2° to 47.7° at ss_cold (stb bench; with Cg at 30 pF instead of
+20 pF it was 49.6°, so Cg stays).
