@@ -38,7 +38,7 @@ SOURCES = {
     "startup": "schematic (bias)",
     "rppd_noise": "schematic (one rppd unit)",
 }
-MACRO = "transistors: core and A1 extracted, other leaf cells schematic"
+MACRO = "transistors: core, A1 and integrator extracted, other leaf cells schematic"
 # the ac bench's supply-rejection curve in each corner's run folder (vitrim.small_signal)
 SUPPLY_CURVE = ("spec", "ac", "{corner}", "supply_rejection.txt")
 SUPPLY_SOURCES = {"vdd_pa": ("vdd", "-"), "vref_pa": ("vref", "--"), "vss_pa": ("vss", ":")}

@@ -191,11 +191,17 @@ docs/layout.md describes the floorplans.
 | iin | in | ≈ vref | working electrode, virtual ground |
 | vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
 | en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
-| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref |
+| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref. Needed at every wake: high for 3 clock cycles (92 µs) after ok rises, as vitrim_wake raises it; with pre left low the wake can miss 10 mV at 2 ms (below) |
 | fast | in, vddd | 0/1 | 1 = fast settle: transimpedance 500 MΩ (Rg) and 1.75 µA more I_ctl; held 1 ms from en it settles ±0.9 nA of leakage (settle_leak_fast_1ms) |
 | ok | out, vddd | 0/1 | bias good |
 | tz[3:0] | in, vddd | static | Ra trim, 1.76 % a step, default 8 |
-| fc[7:0] | in, vddd | static | f_L ≈ 0.55 Hz·(code + 1), default 17 (10 Hz) |
+| fc[7:0] | in, vddd | static | f_L ≈ 0.6 Hz·(code + 1) at tt, default 17 (10 Hz) |
+
+pre at every wake: after each enable pre shorts C2 and settles iin and vo through the 1 MΩ path
+before the DC loop starts. In settle runs of commit 0f5da4f with pre tied low
+through 1 kΩ instead of driven by vitrim_wake, fast held 1 ms from en and ±0.9 nA of leakage
+(a copy of the CI run's decks, outside CI), vout was 42 and 73 mV from vref 2 ms after enable at
+ff_hot (−0.9 and +0.9 nA), failing the settling row, while tt and ss_cold were within 2.1 mV.
 
 The wake controller `vitrim_wake` (rtl/vitrim_wake.sv, 32.768 kHz clock) raises en on
 en_req, waits for ok, then holds pre for 3 cycles (92 µs), fast for 52 cycles from the start of pre

@@ -25,11 +25,17 @@ ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °
 | iin | in | ≈ vref | working electrode, virtual ground |
 | vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
 | en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
-| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref |
+| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref. Needed at every wake: high for 3 clock cycles (92 µs) after ok rises, as vitrim_wake raises it; with pre left low the wake can miss 10 mV at 2 ms (below) |
 | fast | in, vddd | 0/1 | 1 = fast settle: transimpedance 500 MΩ (Rg) and 1.75 µA more I_ctl; held 1 ms from en it settles ±0.9 nA of leakage (settle_leak_fast_1ms) |
 | ok | out, vddd | 0/1 | bias good |
 | tz[3:0] | in, vddd | static | Ra trim, 1.76 % a step, default 8 |
-| fc[7:0] | in, vddd | static | f_L ∝ code + 1 (about 0.58 Hz·(code + 1) at tt), default 17 |
+| fc[7:0] | in, vddd | static | f_L ∝ code + 1 (about 0.6 Hz·(code + 1) at tt), default 17 |
+
+pre at every wake: after each enable pre shorts C2 and settles iin and vo through the 1 MΩ path
+before the DC loop starts. In settle runs of commit 0f5da4f with pre tied low
+through 1 kΩ instead of driven by vitrim_wake, fast held 1 ms from en and ±0.9 nA of leakage
+(a copy of the CI run's decks, outside CI), vout was 42 and 73 mV from vref 2 ms after enable at
+ff_hot (−0.9 and +0.9 nA), failing the settling row, while tt and ss_cold were within 2.1 mV.
 
 In the passband vout − vref = −Req·I_in. Below f_L the integrator (A2, C2, the pseudo-resistor R2
 set by the DAC) nulls any DC at vout; the upper edge is set by A1's gain-bandwidth with Cf and the

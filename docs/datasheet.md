@@ -26,11 +26,17 @@ ss_cold (ss, wcs passives, 3.0 V, 0 °C), ff_hot (ff, bcs passives, 3.6 V, 70 °
 | iin | in | ≈ vref | working electrode, virtual ground |
 | vout | out | vref ± 1.1 V | buffered output into 10 pF; high impedance in power-down |
 | en | in, vddd | 0/1 | 0 = power-down: bias off, C2 clamped to vref |
-| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref |
+| pre | in, vddd | 0/1 | 1 = precharge: 1 MΩ ∥ 2.3 pF across A1, and 8 kΩ + 20 pF from iin to vref. Needed at every wake: high for 3 clock cycles (92 µs) after ok rises, as vitrim_wake raises it; with pre left low the wake can miss 10 mV at 2 ms (below) |
 | fast | in, vddd | 0/1 | 1 = fast settle: transimpedance 500 MΩ (Rg) and 1.75 µA more I_ctl; held 1 ms from en it settles ±0.9 nA of leakage (settle_leak_fast_1ms) |
 | ok | out, vddd | 0/1 | bias good |
 | tz[3:0] | in, vddd | static | Ra trim, 1.76 % a step, default 8 |
-| fc[7:0] | in, vddd | static | f_L ∝ code + 1 (about 0.58 Hz·(code + 1) at tt), default 17 |
+| fc[7:0] | in, vddd | static | f_L ∝ code + 1 (about 0.6 Hz·(code + 1) at tt), default 17 |
+
+pre at every wake: after each enable pre shorts C2 and settles iin and vo through the 1 MΩ path
+before the DC loop starts. In settle runs of commit 0f5da4f with pre tied low
+through 1 kΩ instead of driven by vitrim_wake, fast held 1 ms from en and ±0.9 nA of leakage
+(a copy of the CI run's decks, outside CI), vout was 42 and 73 mV from vref 2 ms after enable at
+ff_hot (−0.9 and +0.9 nA), failing the settling row, while tt and ss_cold were within 2.1 mV.
 
 In the passband vout − vref = −Req·I_in. Below f_L the integrator (A2, C2, the pseudo-resistor R2
 set by the DAC) nulls any DC at vout; the upper edge is set by A1's gain-bandwidth with Cf and the
@@ -175,30 +181,30 @@ empty. The source column says what was simulated.
 
 | row | about | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| function_typical | Whole-circuit transient: transimpedance at the default trim, typical corner (GOhm) | transistors: core and A1 extracted, other leaf cells schematic | 0.9867 |  |  | ≥ 0.95, ≤ 1.05 |
-| function_corners | Whole-circuit transient: transimpedance at the default trim, every corner (GOhm) | transistors: core and A1 extracted, other leaf cells schematic | 0.9867 | 1.081 | 0.893 | ≥ 0.8, ≤ 1.25 |
-| transimpedance_trimmed | Transimpedance error from 1 GOhm after the production trim at 27 C, over 0-70 C and 3.0-3.6 V (%) | transistors: core and A1 extracted, other leaf cells schematic | 0.2494 … 1.514 | 0.7558 … 2.077 | 0.1296 … 0.565 | ≤ 5 |
-| transimpedance_trimmed_mismatch | Transimpedance error after trim, over mismatch samples (%), 20 samples | transistors: core and A1 extracted, other leaf cells schematic | 0.3305 … 0.9289 |  |  | ≤ 5 |
-| transimpedance_pretrim_spread | Pre-trim transimpedance at the default code, every corner (reported) (GOhm) | transistors: core and A1 extracted, other leaf cells schematic | 0.9895 | 1.086 | 0.8914 | reported |
-| transimpedance_pretrim_sigma | Pre-trim transimpedance spread over mismatch, sigma/mean (reported), 20 samples, sigma/mean | transistors: core and A1 extracted, other leaf cells schematic | 0.001873 |  |  | reported |
-| trim_yield | Production-trim yield from two tester measurements (share of samples with both codes in spec), 20 samples, mean | transistors: core and A1 extracted, other leaf cells schematic | 1 |  |  | reported |
-| upper_edge | Upper -3 dB edge with the Randles source (Hz) | transistors: core and A1 extracted, other leaf cells schematic | 2020 | 1659 | 2396 | ≥ 1000 |
-| dc_rejection | Output move for a DC input of +0.9 nA or -0.9 nA (mV) | transistors: core and A1 extracted, other leaf cells schematic | 0.1151 | 0.09855 | 0.08152 | ≤ 20 |
-| dc_rejection_mismatch | Output move for +/-0.9 nA DC, over mismatch samples (mV), 20 samples | transistors: core and A1 extracted, other leaf cells schematic | 0.004724 … 0.1008 |  |  | ≤ 20 |
-| cutoff_low_end | Low cutoff at the lowest DAC code (code 0, the always-on unit) (Hz) | transistors: core and A1 extracted, other leaf cells schematic | 0.6106 | 0.4944 | 0.8183 | ≤ 1 |
-| cutoff_high_end | Low cutoff at the full DAC code (Hz) | transistors: core and A1 extracted, other leaf cells schematic | 162.1 | 129.7 | 206.3 | ≥ 100 |
-| cutoff_reaches_0p7 | Low cutoff reaches 0.7 Hz (Hz) | transistors: core and A1 extracted, other leaf cells schematic | 0.6106 | 0.4944 | 0.8183 | ≤ 0.7 (stretch) |
-| settle | From enable to within 10 mV of mid-rail, at the 10 Hz cutoff code (ms) | transistors: core and A1 extracted, other leaf cells schematic | 0.4355 | 0.4339 | 0.4206 | ≤ 2 |
-| settle_mismatch | Settling from enable, over mismatch samples (ms), 10 samples | transistors: core and A1 extracted, other leaf cells schematic | 0.2838 … 0.4777 |  |  | ≤ 2 |
-| noise | Input-referred noise, 1 Hz to 1 kHz, Randles source (.noise estimate) (pA rms) | transistors: core and A1 extracted, other leaf cells schematic | 3.115 | 3.015 | 3.32 | ≤ 30 |
-| supply_current | Supply current, enabled, typical corner (uA) | transistors: core and A1 extracted, other leaf cells schematic | 78.1 |  |  | ≤ 100 |
-| powerdown_current | Power-down current at 70 C (nA) | transistors: core and A1 extracted, other leaf cells schematic | 5.577 | 5.256 | 7.512 | ≤ 50 |
-| stability_tia | TIA loop phase margin, Randles source (deg) | transistors: core and A1 extracted, other leaf cells schematic | 68.81 | 70.45 | 68.28 | ≥ 45 |
-| stability_tia_fast | TIA loop phase margin with fast-settle held (deg) | transistors: core and A1 extracted, other leaf cells schematic | 53.78 | 56.16 | 52.37 | ≥ 45 |
-| stability_integrator | Integrator amplifier loop phase margin (deg) | transistors: core and A1 extracted, other leaf cells schematic | 63.4 | 65.18 | 61.03 | ≥ 45 |
-| stability_gm1 | First transconductor stage amplifier loop phase margin (deg) | transistors: core and A1 extracted, other leaf cells schematic | 84.5 | 87.29 | 80.68 | ≥ 45 |
-| stability_gm2 | Second transconductor stage amplifier loop phase margin (deg) | transistors: core and A1 extracted, other leaf cells schematic | 63.17 | 67.17 | 58.35 | ≥ 45 |
-| stability_buffer | Output buffer loop phase margin, 10 pF load (deg) | transistors: core and A1 extracted, other leaf cells schematic | 66.65 | 70.52 | 61.95 | ≥ 45 |
+| function_typical | Whole-circuit transient: transimpedance at the default trim, typical corner (GOhm) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.9867 |  |  | ≥ 0.95, ≤ 1.05 |
+| function_corners | Whole-circuit transient: transimpedance at the default trim, every corner (GOhm) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.9867 | 1.081 | 0.893 | ≥ 0.8, ≤ 1.25 |
+| transimpedance_trimmed | Transimpedance error from 1 GOhm after the production trim at 27 C, over 0-70 C and 3.0-3.6 V (%) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.2494 … 1.514 | 0.7558 … 2.077 | 0.1296 … 0.565 | ≤ 5 |
+| transimpedance_trimmed_mismatch | Transimpedance error after trim, over mismatch samples (%), 20 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.3305 … 0.9289 |  |  | ≤ 5 |
+| transimpedance_pretrim_spread | Pre-trim transimpedance at the default code, every corner (reported) (GOhm) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.9895 | 1.086 | 0.8914 | reported |
+| transimpedance_pretrim_sigma | Pre-trim transimpedance spread over mismatch, sigma/mean (reported), 20 samples, sigma/mean | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.001873 |  |  | reported |
+| trim_yield | Production-trim yield from two tester measurements (share of samples with both codes in spec), 20 samples, mean | transistors: core, A1 and integrator extracted, other leaf cells schematic | 1 |  |  | reported |
+| upper_edge | Upper -3 dB edge with the Randles source (Hz) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 2020 | 1659 | 2396 | ≥ 1000 |
+| dc_rejection | Output move for a DC input of +0.9 nA or -0.9 nA (mV) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.1151 | 0.09855 | 0.08152 | ≤ 20 |
+| dc_rejection_mismatch | Output move for +/-0.9 nA DC, over mismatch samples (mV), 20 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.004724 … 0.1008 |  |  | ≤ 20 |
+| cutoff_low_end | Low cutoff at the lowest DAC code (code 0, the always-on unit) (Hz) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.6106 | 0.4944 | 0.8183 | ≤ 1 |
+| cutoff_high_end | Low cutoff at the full DAC code (Hz) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 162.1 | 129.7 | 206.3 | ≥ 100 |
+| cutoff_reaches_0p7 | Low cutoff reaches 0.7 Hz (Hz) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.6106 | 0.4944 | 0.8183 | ≤ 0.7 (stretch) |
+| settle | From enable to within 10 mV of mid-rail, at the 10 Hz cutoff code (ms) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.4355 | 0.4339 | 0.4206 | ≤ 2 |
+| settle_mismatch | Settling from enable, over mismatch samples (ms), 10 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.2838 … 0.4777 |  |  | ≤ 2 |
+| noise | Input-referred noise, 1 Hz to 1 kHz, Randles source (.noise estimate) (pA rms) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 3.115 | 3.015 | 3.32 | ≤ 30 |
+| supply_current | Supply current, enabled, typical corner (uA) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 78.1 |  |  | ≤ 100 |
+| powerdown_current | Power-down current at 70 C (nA) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 5.577 | 5.256 | 7.512 | ≤ 50 |
+| stability_tia | TIA loop phase margin, Randles source (deg) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 68.81 | 70.45 | 68.28 | ≥ 45 |
+| stability_tia_fast | TIA loop phase margin with fast-settle held (deg) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 53.78 | 56.16 | 52.37 | ≥ 45 |
+| stability_integrator | Integrator amplifier loop phase margin (deg) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 63.4 | 65.18 | 61.03 | ≥ 45 |
+| stability_gm1 | First transconductor stage amplifier loop phase margin (deg) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 84.5 | 87.29 | 80.68 | ≥ 45 |
+| stability_gm2 | Second transconductor stage amplifier loop phase margin (deg) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 63.17 | 67.17 | 58.35 | ≥ 45 |
+| stability_buffer | Output buffer loop phase margin, 10 pF load (deg) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 66.65 | 70.52 | 61.95 | ≥ 45 |
 | startup | Beta-multiplier bias within 10 % of its final current after supply ramp and enable (us) | schematic (bias) | 6.687 | 7.375 | 6.082 | ≤ 50 |
 | model_agreement | Model transimpedance against the transistors, same corner (%) | model, block runs at the corner | 1.157 | 0.994 | 1.327 | ≤ 3 |
 | model_linearity | Relative linearity error for 0.8 nApp, on the model (%) | model, block runs at the corner | 0.0006311 | 0.00106 | 0.001165 | ≤ 1.1 (stretch) |
@@ -208,26 +214,26 @@ empty. The source column says what was simulated.
 | flow_setup_slack | Worst setup slack at the slow corner with a 5 % derate (ns) | stock OpenROAD flow, routed | 99.62 |  |  | ≥ 0 |
 | flow_hold_slack | Worst hold slack at the fast corner with a 5 % derate (ns) | stock OpenROAD flow, routed | 0.1186 |  |  | ≥ 0 |
 | flow_derate | On-chip variation derate applied in the flow's timing (%) | stock OpenROAD flow, routed | 5 |  |  | ≥ 5 |
-| cutoff_trimmed | Low cutoff's distance from 10 Hz after the production trim at 27 C, over 0-70 C and 3.0-3.6 V (%) | transistors: core and A1 extracted, other leaf cells schematic | 1.976 … 5.107 | 0.167 … 2.278 | 0.2441 … 3.094 | ≤ 10 |
-| cutoff_trimmed_mismatch | Low cutoff's distance from 10 Hz after trim, over mismatch samples, worst of 0-70 C and 3.0-3.6 V (%), 20 samples | transistors: core and A1 extracted, other leaf cells schematic | 0.8773 … 5.903 |  |  | ≤ 10 |
-| transimpedance_trimmed_mismatch_extremes | Transimpedance error after trim, over mismatch samples, worst of 0-70 C and 3.0-3.6 V (%), 20 samples | transistors: core and A1 extracted, other leaf cells schematic | 1.131 … 1.706 |  |  | ≤ 5 |
-| supply_rejection_vdd | Input-referred current for 10 mV of vdd ripple, worst over 1 Hz-1 kHz, vref held (pA) | transistors: core and A1 extracted, other leaf cells schematic | 3.334 | 3.039 | 5.462 | ≤ 10 |
-| supply_rejection_vref | Input-referred current for 10 mV of ripple on vref at 1 kHz (reported) (pA) | transistors: core and A1 extracted, other leaf cells schematic | 133.3 | 139.5 | 124.7 | reported |
-| supply_rejection_vss | Input-referred current for 10 mV on vss (ground and substrate) at 1 kHz, vdd and vref held (reported) (pA) | transistors: core and A1 extracted, other leaf cells schematic | 14.73 | 16.15 | 11.93 | reported |
-| supply_step_vdd | Peak of vout - vref after a 10 mV step on vdd with 1 us edges while running (reported) (mV) | transistors: core and A1 extracted, other leaf cells schematic | 3.728 | 3.245 | 6.968 | reported |
-| vref_noise_budget | White noise density on vref whose input-referred share over 1 Hz-1 kHz is 3 pA rms (reported) (nV/rtHz) | transistors: core and A1 extracted, other leaf cells schematic | 1.191e+04 | 1.117e+04 | 1.288e+04 | reported |
+| cutoff_trimmed | Low cutoff's distance from 10 Hz after the production trim at 27 C, over 0-70 C and 3.0-3.6 V (%) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 1.976 … 5.107 | 0.167 … 2.278 | 0.2441 … 3.094 | ≤ 10 |
+| cutoff_trimmed_mismatch | Low cutoff's distance from 10 Hz after trim, over mismatch samples, worst of 0-70 C and 3.0-3.6 V (%), 20 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.8773 … 5.903 |  |  | ≤ 10 |
+| transimpedance_trimmed_mismatch_extremes | Transimpedance error after trim, over mismatch samples, worst of 0-70 C and 3.0-3.6 V (%), 20 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic | 1.131 … 1.706 |  |  | ≤ 5 |
+| supply_rejection_vdd | Input-referred current for 10 mV of vdd ripple, worst over 1 Hz-1 kHz, vref held (pA) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 3.334 | 3.039 | 5.462 | ≤ 10 |
+| supply_rejection_vref | Input-referred current for 10 mV of ripple on vref at 1 kHz (reported) (pA) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 133.3 | 139.5 | 124.7 | reported |
+| supply_rejection_vss | Input-referred current for 10 mV on vss (ground and substrate) at 1 kHz, vdd and vref held (reported) (pA) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 14.73 | 16.15 | 11.93 | reported |
+| supply_step_vdd | Peak of vout - vref after a 10 mV step on vdd with 1 us edges while running (reported) (mV) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 3.728 | 3.245 | 6.968 | reported |
+| vref_noise_budget | White noise density on vref whose input-referred share over 1 Hz-1 kHz is 3 pA rms (reported) (nV/rtHz) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 1.191e+04 | 1.117e+04 | 1.288e+04 | reported |
 | a1_open_loop_gain | A1 open-loop DC gain, block bench (dB) | extracted (ota_in) | 118.8 | 121.5 | 109.9 | ≥ 100 |
 | rppd_thermal_noise | rppd noise in .noise against sqrt(4kTR), one divider unit | schematic (one rppd unit) | 1 | 1 | 1 | ≥ 0.95, ≤ 1.05 |
-| order_settle | Settling from the end of a late vdd ramp, en requested while vdd was absent (ms) | transistors: core and A1 extracted, other leaf cells schematic | 0.3876 | 0.386 | 0.3726 | ≤ 2 |
-| order_pre_after_vdd | Precharge starts only after a late vdd is up (ok must wait for vdd) (us) | transistors: core and A1 extracted, other leaf cells schematic | 57.73 | 57.75 | 57.74 | ≥ 0 |
-| dc_rejection_mismatch_corners | Output move for +/-0.9 nA DC, over mismatch samples at the extreme corners (mV), 10 samples | transistors: core and A1 extracted, other leaf cells schematic |  | 0.02873 … 0.1308 | 0.0291 … 0.1031 | ≤ 20 |
-| settled_offset | Settled |vout - vref| at 70 C, fc codes 0 and 17, no input (mV) | transistors: core and A1 extracted, other leaf cells schematic | 0.05302 … 1.887 | -0.04326 … 0.1794 | 0.08946 … 1.574 | ≥ -2, ≤ 2 |
-| cutoff_low_end_mismatch | Low cutoff at the lowest DAC code, over mismatch samples at the extreme corners (Hz), 20 samples | transistors: core and A1 extracted, other leaf cells schematic |  | 0.4485 … 0.5705 | 0.7591 … 0.9128 | ≤ 1 |
-| cutoff_high_end_mismatch | Low cutoff at the full DAC code, over mismatch samples at the extreme corners (Hz), 20 samples | transistors: core and A1 extracted, other leaf cells schematic |  | 116.9 … 150.8 | 189.3 … 233.3 | ≥ 100 |
-| settle_leak | Settling from enable to within 10 mV of mid-rail with +/-0.9 nA of DC electrode leakage (ms) | transistors: core and A1 extracted, other leaf cells schematic | 0.7914 … 0.7999 | 0.6895 … 0.865 | 0.7112 … 0.7221 | ≤ 2 |
-| settle_leak_error | |vout - vref| 2 ms after enable with +/-0.9 nA of DC electrode leakage (mV) | transistors: core and A1 extracted, other leaf cells schematic | 1.565 … 1.587 | 1.593 … 1.606 | 1.423 … 1.425 | ≤ 10 |
-| settle_leak_fast_1ms | |vout - vref| 2 ms after enable with +/-0.9 nA of leakage, fast held 1 ms from enable (mV) | transistors: core and A1 extracted, other leaf cells schematic | 1.002 … 2.122 | 1.041 … 2.153 | 1.037 … 1.496 | ≤ 10 |
-| settle_leak_mismatch | Settling from enable with +0.9 nA of DC leakage, over mismatch samples (ms), 10 samples | transistors: core and A1 extracted, other leaf cells schematic |  | 0.6914 … 0.9078 |  | ≤ 2 |
-| stability_tia_pre_open | TIA loop phase margin with pre held and the electrode open (2 pF of pad at iin) (deg) | transistors: core and A1 extracted, other leaf cells schematic | 49.13 | 47.71 | 48.77 | ≥ 45 |
+| order_settle | Settling from the end of a late vdd ramp, en requested while vdd was absent (ms) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.3876 | 0.386 | 0.3726 | ≤ 2 |
+| order_pre_after_vdd | Precharge starts only after a late vdd is up (ok must wait for vdd) (us) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 57.73 | 57.75 | 57.74 | ≥ 0 |
+| dc_rejection_mismatch_corners | Output move for +/-0.9 nA DC, over mismatch samples at the extreme corners (mV), 10 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic |  | 0.02873 … 0.1308 | 0.0291 … 0.1031 | ≤ 20 |
+| settled_offset | Settled |vout - vref| at 70 C, fc codes 0 and 17, no input (mV) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.05302 … 1.887 | -0.04326 … 0.1794 | 0.08946 … 1.574 | ≥ -2, ≤ 2 |
+| cutoff_low_end_mismatch | Low cutoff at the lowest DAC code, over mismatch samples at the extreme corners (Hz), 20 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic |  | 0.4485 … 0.5705 | 0.7591 … 0.9128 | ≤ 1 |
+| cutoff_high_end_mismatch | Low cutoff at the full DAC code, over mismatch samples at the extreme corners (Hz), 20 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic |  | 116.9 … 150.8 | 189.3 … 233.3 | ≥ 100 |
+| settle_leak | Settling from enable to within 10 mV of mid-rail with +/-0.9 nA of DC electrode leakage (ms) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 0.7914 … 0.7999 | 0.6895 … 0.865 | 0.7112 … 0.7221 | ≤ 2 |
+| settle_leak_error | |vout - vref| 2 ms after enable with +/-0.9 nA of DC electrode leakage (mV) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 1.565 … 1.587 | 1.593 … 1.606 | 1.423 … 1.425 | ≤ 10 |
+| settle_leak_fast_1ms | |vout - vref| 2 ms after enable with +/-0.9 nA of leakage, fast held 1 ms from enable (mV) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 1.002 … 2.122 | 1.041 … 2.153 | 1.037 … 1.496 | ≤ 10 |
+| settle_leak_mismatch | Settling from enable with +0.9 nA of DC leakage, over mismatch samples (ms), 10 samples | transistors: core, A1 and integrator extracted, other leaf cells schematic |  | 0.6914 … 0.9078 |  | ≤ 2 |
+| stability_tia_pre_open | TIA loop phase margin with pre held and the electrode open (2 pF of pad at iin) (deg) | transistors: core, A1 and integrator extracted, other leaf cells schematic | 49.13 | 47.71 | 48.77 | ≥ 45 |
 | current_gain | Core current gain i(iin)/i(vx) against 1/(M1*M2) = 1/400 at 250 Hz, extracted (%) | drawn core alone, extracted (signoff/tcore.toml) | -0.01113 | -0.009346 | -0.01817 | ≥ -1, ≤ 1 |
 | open_loop_gain | A1 open-loop DC gain, extracted, block bench (dB) | A1 alone, extracted (signoff/ota_in.toml) | 118.8 | 121.5 | 109.9 | ≥ 100 |

@@ -12,7 +12,7 @@ draws around them.
 ## Floorplan
 
 The resistor array stands on the left, the trim switches at its n3 end, and A3 above A4 on the
-right, each with its Cc beside its output trunk. The core measures 105,410 µm² (tcore.area_um2).
+right, each with its Cc beside its output trunk. The core measures 105,407 µm² (tcore.area_um2).
 
 The array holds every 125 kΩ unit of the divider in one row of 146 columns at 0.9 µm pitch. The
 143 columns of full units are drawn alike and end on the same two lines, so that each sees the
