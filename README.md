@@ -256,17 +256,16 @@ make check       # the tests: unit tests of the measurement code, then signoff r
 
 CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
 `make check`, which runs the four configurations in signoff/ side by side. The CI run of commit
-0f5da4f in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
-macro bench, their fingers joined by layout/merge.py) took 201 CPU-minutes (11956 s user, 110 s
-system) on 8 cores, with SIGNOFF PASS on all four; its wall time, 37 minutes 16 seconds, is not
-a figure of the CI alone, since another sign-off run shared the machine for about 20 minutes of
-it. The run of commit f11f717, alone on the machine, took 192 CPU-minutes and 26 minutes 39
-seconds. That is over the project's CI budget of 150 CPU-minutes and 25 minutes: unmet. Attempts
-so far: the configurations side by side; the drawn blocks' parallel fingers joined (a settle run
-87 s instead of 135 s alone; the whole CI 263 CPU-minutes before, 192 after). Where the time goes
-(run of commit f11f717): settle 46 CPU-minutes over 29 runs, trim 40 over 41, cutoff 36 over 43,
-dc 29 over 49, function 15 over 3; the row settle_leak_fast_1ms adds 6 settle runs, about
-8 CPU-minutes. The earlier run of commit 9896299 (core alone extracted) took 128 CPU-minutes.
+c517393 in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
+macro bench, their fingers joined by layout/merge.py) took 28 minutes 50 seconds of wall time and
+209 CPU-minutes (12420 s user, 115 s system) on 8 cores, with SIGNOFF PASS on all four and the
+same figures as the run of commit 0f5da4f that the results table quotes. That is over the
+project's CI budget of 150 CPU-minutes and 25 minutes: unmet. Attempts so far: the configurations
+side by side; the drawn blocks' parallel fingers joined (a settle run 87 s instead of 135 s alone;
+the whole CI 263 CPU-minutes before, 192 after, at commit f11f717). Where the time goes (run of
+commit f11f717): settle 46 CPU-minutes over 29 runs, trim 40 over 41, cutoff 36 over 43, dc 29
+over 49, function 15 over 3; the row settle_leak_fast_1ms has since added 6 settle runs. The
+earlier run of commit 9896299 (core alone extracted) took 128 CPU-minutes.
 
 Outside CI: `make crossings` and `make records` (the review's long runs), `make trim-corners` (the
 trim over mismatch at the extreme corners), `make model-records` (the model's long records), and
