@@ -182,7 +182,7 @@ C {lab_pin.sym} 4780 300 0 0 {name=l102 lab=dl}
 C {lab_pin.sym} 4820 330 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 4820 300 0 0 {name=l104 lab=vss}
 T {output mirror: seven equal drains, = MNO (0.5 uA each), each sinks from a consumer's diode PMOS} 0 1100 0 0 0.25 0.25 {}
-T {MO1B: A1 runs at 1 uA (twice its GBW), so that fast mode's halved transimpedance keeps the upper pair Butterworth} 2400 1100 0 0 0.2 0.2 {}
+T {MO1B: A1 runs at 1 uA (twice its GBW), so that with fast mode's halved transimpedance the upper pair stays near Butterworth (Q ~ 0.76)} 2400 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1300 0 0 {name=MO1B l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1270 0 0 {name=l901 lab=ib_a1}
 C {lab_pin.sym} 2380 1300 0 0 {name=l902 lab=no}

@@ -80,8 +80,9 @@ C {lab_pin.sym} 620 -970 0 0 {name=l11 lab=nf}
 C {lab_pin.sym} 620 -1000 0 0 {name=l12 lab=vdd}
 T {fast current: this width alone sets the fast cutoff. 112 units of 2u/8u as Mp0 -> 1.75 uA.
 Fast mode halves the transimpedance (fastgain) and A1 runs at twice its GBW, so the TIA's upper pair
-sits at twice wn; 1.75 uA puts wz/wn' of the slow pair inside the range where a step of leakage settles
-to 1 % in 0.8 ms at each corner (settle bench, fast held 1 ms: 96 and 128 units both settled)} 640 -1100 0 0 0.2 0.2 {}
+sits near twice wn. With an ideal switch for Rg and A1's bias doubled by copies, 96 and 128 units both
+settled a step of leakage at every corner within fast's 1 ms (settle bench, +0.9 nA); 112 units is the
+middle, and the settle_leak_fast_1ms row checks it on the cells themselves} 640 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -700 0 0 {name=Msf l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 0 {name=l13 lab=nf}
 C {lab_pin.sym} 580 -700 0 0 {name=l14 lab=fast_h}

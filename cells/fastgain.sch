@@ -6,8 +6,8 @@ S {}
 E {}
 T {fastgain: while fast_h = 1, Rg = 2.5 MOhm from vout into n3, A3's virtual ground, beside Ra. The transconductor then feeds back
 i3 = vout (1/(4 Ra) + 1/Rg) + I_int/Ra: the proportional gain doubles (Rg = 4 Ra, both rppd, so the ratio holds over corners) and the
-transimpedance halves to 500 MOhm, while C2's integral path is unchanged. With A1 at 1 uA (twice its GBW) the TIA's upper pair sits at
-twice wn with Cf's sqrt(2) damping, so the DC loop may run twice as fast (fast cutoff ~4x) with the same damping.} 0 -560 0 0 0.3 0.3 {}
+transimpedance halves to 500 MOhm, while C2's integral path is unchanged. With A1 at 1 uA (GBW 42 MHz against 24 at 0.5 uA) the TIA's upper
+pair sits near twice wn with Q ~ 0.76 from Cf, so the DC loop may run with 3.5 times the former fast current and settle without ringing.} 0 -560 0 0 0.3 0.3 {}
 T {The switch is on the n3 side: n3 sits at vref, so the TG is on, and its charge and off leakage reach iin divided by M1 M2 = 400.
 Off, Rg hangs on vout (the buffer's output, low impedance): n3 sees only the TG's drain. rppd bodies to vss.} 0 -440 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -600 0 0 {name=p1 lab=vout}

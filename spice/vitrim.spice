@@ -37,7 +37,7 @@ xdac fc0_h fc1_h fc2_h fc3_h fc4_h fc5_h fc6_h fc7_h fast_h ib_dac ictl vdd vss 
 
 * fast mode's second half: Rg from vout into n3 doubles the transconductor's proportional gain
 * (transimpedance 500 MOhm while fast), so that with A1 at twice its GBW the DC loop runs at the
-* fast cutoff with the upper pair still Butterworth
+* fast cutoff with the upper pair still near Butterworth
 xfg vout n3 fast_h fast_hb vdd vss fastgain
 
 * transconductor core, drawn: divider, A3 and A4, Ra trim switches
