@@ -256,10 +256,11 @@ make check       # the tests: unit tests of the measurement code, then signoff r
 
 CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
 `make check`, which runs the four configurations in signoff/ side by side. The CI run of commit
-c517393 in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
-macro bench, their fingers joined by layout/merge.py) took 28 minutes 50 seconds of wall time and
-209 CPU-minutes (12420 s user, 115 s system) on 8 cores, with SIGNOFF PASS on all four and the
-same figures as the run of commit 0f5da4f that the results table quotes. That is over the
+61b3f29 in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
+macro bench, their fingers joined by layout/merge.py) took 25 minutes 49 seconds of wall time and
+185 CPU-minutes (11018 s user, 102 s system) on 8 cores, with SIGNOFF PASS on all four and the
+same figures as the run of commit 0f5da4f that the results table quotes (the run of commit c517393,
+also the same figures, took 209 CPU-minutes and 28 minutes 50 seconds). That is over the
 project's CI budget of 150 CPU-minutes and 25 minutes: unmet. Attempts so far: the configurations
 side by side; the drawn blocks' parallel fingers joined (a settle run 87 s instead of 135 s alone;
 the whole CI 263 CPU-minutes before, 192 after, at commit f11f717). Where the time goes (run of
