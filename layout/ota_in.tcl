@@ -157,6 +157,10 @@ mos sg13_hv_nmos MIN 69 -70 w 0.5 l 0.5 nf 1
 ring -45 -36 95 -78 hvpsd hvpsc
 vline m1 44.8 -36 -78 0.6
 vline m1 -44.8 -36 -78 0.6
+# a substrate-tap strip on vss under the mirror, from the ring's left side to the vss line at
+# x = 44.8: the top edge of the fifth row is over 20 um from both the ring's top and bottom sides,
+# and every part of n+ diffusion must be within 20 um of a substrate tie (LU.b)
+foreach {layer half} {hvpsd 0.3 hvpsc 0.1 m1 0.3} {rect $layer -45 [expr {-65 - $half}] 44.8 [expr {-65 + $half}]}
 foreach x {66.62 73.38} {drop $x -54 -78}
 foreach x {55.44 62.44 69.44} {drop $x -70 -78}
 # o1 along the top of the NMOS row to M6's gate, MD2 and Rz

@@ -77,6 +77,13 @@ diffusion in an n-well more than 20 µm from a well tie), since the ring lay 28 
 strip on tail now runs along the channel between the rows, under the vref line that guards inn,
 and `signoff run signoff/ota_in.toml` passes DRC.
 
+**A1's NMOS mirror broke the kit's substrate-tie rule.** A strip along the top of the mirror's
+fifth row lay more than 20 µm (up to 21 µm) from both the substrate ring's top and bottom sides
+(LU.b: every part of n+ diffusion outside an n-well within 20 µm of a substrate tie). The kit's
+deck, run shape by shape, passed it, since some part of each row comes within 20 µm of a tie. A
+substrate-tap strip on vss now runs under the mirror; with it no part of n+ diffusion in the three
+drawn blocks is farther than 20 µm from a tie.
+
 ## A3 and A4 (ota_gm)
 
 **A0 fell to 54 dB at ff_hot.** With M6 in weak inversion, o1 sat near 0.58 V, below the

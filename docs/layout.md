@@ -159,12 +159,19 @@ side. inn runs on two Metal2 lines in the channel between the rows, with a vref 
 and the rows' B-gate lines (vref) outside, joined at the right and on the left round the inn stub,
 so inn is guarded by vref from the pin to the last unit. A tap strip on tail runs along that
 channel, since the kit's latch-up rule (LU.a) wants a well tie within 20 µm of every p+ diffusion.
+A substrate-tap strip on vss runs under the mirror, since the kit's rule LU.b wants a substrate tie
+within 20 µm of every part of n+ diffusion outside an n-well, and the top edge of the mirror's fifth
+row is more than 20 µm from both the substrate ring's top and bottom sides. The kit's KLayout deck,
+which signoff runs, tests LU.b shape by shape (an n+ diffusion that comes within 20 µm of a tie
+anywhere passes); a measurement of every part of the n+ diffusion (a one-off KLayout script, not
+kept in the project, run on the GDS of ota_in, integ and tcore as `make layout` writes them) finds
+none farther than 20 µm from a tie.
 
 | well or substrate | node | ties |
 |---|---|---|
 | the input pair's n-well | tail (the schematic's M1 and M2 bodies) | ring and middle strip on tail |
 | the PMOS n-well | vdd | ring on vdd |
-| the NMOS devices and Rz | vss (substrate) | ring and two inner bars on vss |
+| the NMOS devices and Rz | vss (substrate) | ring, two inner bars and a tap strip under the mirror, on vss |
 
 ## Sign-off
 
