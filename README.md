@@ -44,7 +44,7 @@ suppression) and 4.3 (amplifiers).
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 0f5da4f (`.ci/run` with an empty
+Every figure below comes from the clean-clone CI run of commit 5a6abc5 (`.ci/run` with an empty
 HOME: every configuration in signoff/), unless its line names another run. The macro's benches simulate the extracted
 netlists of the three drawn blocks (tcore: divider, A3, A4 and trim switches; ota_in: A1 with Cf;
 integ: R2, C2 and their clamps; parallel fingers joined by layout/merge.py) with the schematic
@@ -66,15 +66,15 @@ the row's temperatures, supplies, codes, signs or mismatch samples.
 | low cutoff's distance from 10 Hz after trim, 0–70 °C, 3.0–3.6 V (%, own) | trim | 3 drawn | ≤ 5.1 | ≤ 2.3 | ≤ 3.1 | ≤ 10 | met; ≤ 5.9 over 20 samples at tt and the two extremes |
 | trim yield, both codes in spec over 0–70 °C, 3.0–3.6 V | trim | 3 drawn | 20 of 20 | | | reported | 20 samples at tt |
 | upper −3 dB edge (Hz) | ac | 3 drawn | 2020 | 1659 | 2396 | ≥ 1000 | met |
-| output move for ±0.9 nA DC (mV) | dc | 3 drawn | 0.115 | 0.099 | 0.082 | ≤ 20 | met; ≤ 0.101 over 20 samples at tt, ≤ 0.131 over 10 at ss_cold and ff_hot (own) |
-| settled \|vout − vref\| at 70 °C, codes 0 and 17 (mV, own) | dc | 3 drawn | 0.05–1.89 | −0.04–0.18 | 0.09–1.57 | −2 to 2 | met |
+| output move for ±0.9 nA DC (mV) | dc | 3 drawn | 0.053 | 0.101 | 0.116 | ≤ 20 | met; ≤ 0.115 over 20 samples at tt, ≤ 0.107 over 10 at ss_cold and ff_hot (own) |
+| settled \|vout − vref\| at 70 °C, codes 0 and 17 (mV, own) | dc | 3 drawn | 0.06–0.36 | −0.34–0.00 | 0.10–0.87 | −2 to 2 | met |
 | low cutoff at code 0 (Hz) | cutoff | 3 drawn | 0.61 | 0.49 | 0.82 | ≤ 1 (stretch 0.7) | met; the stretch row misses at ff_hot |
 | same, 20 samples at ss_cold and ff_hot (Hz, own) | cutoff | 3 drawn | | 0.45–0.57 | 0.76–0.91 | ≤ 1 | met |
 | low cutoff at code 255 (Hz) | cutoff | 3 drawn | 162 | 130 | 206 | ≥ 100 | met |
 | same, 20 samples at ss_cold and ff_hot (Hz, own) | cutoff | 3 drawn | | 117–151 | 189–233 | ≥ 100 | met |
 | settling from enable to 10 mV, 10 Hz code (ms) | settle | 3 drawn | 0.44 | 0.43 | 0.42 | ≤ 2 | met; ≤ 0.48 over 10 samples at tt |
 | same with ±0.9 nA of leakage from power-up (ms, own) | settle | 3 drawn | 0.79–0.80 | 0.69–0.86 | 0.71–0.72 | ≤ 2 | met; ≤ 0.91 over 10 samples at ss_cold, +0.9 nA |
-| \|vout − vref\| 2 ms after enable with ±0.9 nA (mV, own) | settle | 3 drawn | 1.57–1.59 | 1.59–1.61 | 1.42–1.43 | ≤ 10 | met |
+| \|vout − vref\| 2 ms after enable with ±0.9 nA (mV, own) | settle | 3 drawn | 1.56–1.59 | 1.59–1.61 | 1.42 | ≤ 10 | met |
 | same, fast held 1 ms from en as the specification's controller does (mV, own) | settle | 3 drawn | 1.00–2.12 | 1.04–2.15 | 1.04–1.50 | ≤ 10 | met |
 | settling after a late vdd, vddd first (ms, own) | order | 3 drawn | 0.39 | 0.39 | 0.37 | ≤ 2 | met; pre starts 58 µs after vdd |
 | input noise, 1 Hz–1 kHz, .noise estimate (pA rms) | noise | 3 drawn | 3.12 | 3.02 | 3.32 | ≤ 30 | met |
@@ -256,12 +256,13 @@ make check       # the tests: unit tests of the measurement code, then signoff r
 
 CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and then calls
 `make check`, which runs the four configurations in signoff/ side by side. The CI run of commit
-61b3f29 in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
-macro bench, their fingers joined by layout/merge.py) took 25 minutes 49 seconds of wall time and
-185 CPU-minutes (11018 s user, 102 s system) on 8 cores, with SIGNOFF PASS on all four and the
-same figures as the run of commit 0f5da4f that the results table quotes (the run of commit c517393,
-also the same figures, took 209 CPU-minutes and 28 minutes 50 seconds). That is over the
-project's CI budget of 150 CPU-minutes and 25 minutes: unmet. Attempts so far: the configurations
+5a6abc5 in a clean clone with an empty HOME (A1, the integrator and the core extracted in every
+macro bench, their fingers joined by layout/merge.py) took 19 minutes 44 seconds of wall time and
+144 CPU-minutes (8575 s user, 82 s system) on 8 cores, with SIGNOFF PASS on all four; it is the
+run that the results table quotes. That is within the project's CI budget of 150 CPU-minutes and
+25 minutes, with little to spare: earlier runs of the same benches took more (commit 61b3f29: 185
+CPU-minutes and 25 minutes 49 seconds; commit c517393: 209 CPU-minutes and 28 minutes 50
+seconds), so the budget is met on this run, not on every run. Attempts so far: the configurations
 side by side; the drawn blocks' parallel fingers joined (a settle run 87 s instead of 135 s alone;
 the whole CI 263 CPU-minutes before, 192 after, at commit f11f717). Where the time goes (run of
 commit f11f717): settle 46 CPU-minutes over 29 runs, trim 40 over 41, cutoff 36 over 43, dc 29

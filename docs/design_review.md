@@ -39,7 +39,7 @@ table, those of the long runs outside CI in docs/records.md and docs/crossings.m
 |---|---|---|---|---|
 | V1 | The cutoff at code 255 had 10 % margin at ss_cold, and one 1/4 µm device set every code's current: σ(f_L) of 5.6 % over 20 samples put the 3σ part at 92 Hz against 100 Hz. | major | Every ratio of the DAC is built from identical 2/8 µm units: Mp1 and Mu of nine units each (three in parallel, three in series), the binary branches of 2^i units. Mn0 has 29 units, which raises the unit current to 0.54 nA, so code 255 rises at ss_cold while code 0 stays below 1 Hz at ff_hot. | cutoff_low_end_mismatch and cutoff_high_end_mismatch rows, 20 samples at ss_cold and ff_hot, in the run of the README's results table: code 255 117 to 151 Hz at ss_cold, code 0 0.76 to 0.91 Hz at ff_hot. The rest of the spread is now R2's own (its follower pair). |
 | V2 | From enable with ±0.9 nA of leakage, pre holds C2 shorted and fast has 0.79 ms to remove I_dc·1 GΩ: 11 to 12 mV off at 3 ms at ff_hot, 32 mV at ss_cold. | major | pre lasts 3 cycles (92 µs; the precharge settles in about 50 µs) and fast 52 cycles from the start of pre, so fast runs 1.5 ms after pre and builds vx for the leakage. ready stays at 66 cycles. | settle_leak rows at every corner with both signs, and 10 samples at the worst corner and sign, in the run of the README's results table (after D5): 0.69 to 0.86 ms at the three corners, at most 0.91 ms over the samples at ss_cold with +0.9 nA, at most 1.6 mV left 2 ms after enable. |
-| V3 | R2's stage wells leak into y at 70 °C and the MOS models carry no well diode; at code 0 (R2 ≈ 22 GΩ) 0.1 to 0.3 pA a stage gives tens of mV at vout. | major | Every p+ diffusion of R2's stages (Ma, Mb, D, Mz, Mcm) sits in one well on vref, where every node of R2 sits at DC, so no junction on y or R2's inner nodes is biased; three earlier attempts with well diodes are in docs/failures.md. | settled_offset row (dc bench at 70 °C, codes 0 and 17, every corner), in the run of the README's results table: −0.04 to 1.89 mV against ±2 mV; tests/test_bodies.py reads every well of the drawn integ from its extraction. |
+| V3 | R2's stage wells leak into y at 70 °C and the MOS models carry no well diode; at code 0 (R2 ≈ 22 GΩ) 0.1 to 0.3 pA a stage gives tens of mV at vout. | major | Every p+ diffusion of R2's stages (Ma, Mb, D, Mz, Mcm) sits in one well on vref, where every node of R2 sits at DC, so no junction on y or R2's inner nodes is biased; three earlier attempts with well diodes are in docs/failures.md. | settled_offset row (dc bench at 70 °C, codes 0 and 17, every corner), in the run of the README's results table: −0.34 to 0.87 mV against ±2 mV; tests/test_bodies.py reads every well of the drawn integ from its extraction. |
 | V4 | With the electrode open and pre held, the precharge capacitor brings A1 near unity noise gain (about 38° by hand). | major | A damping branch from iin to vref while pre is held (a transmission gate, about 8 kΩ of rppd and 4 × 5 pF of cmim), and the precharge capacitor halved to 2.3 pF. A series resistor on the iin side traded this loop against the pre-held loop with the Randles source. | stability_tia_pre_open row at every corner: 49.1°, 47.7° and 48.8° in the run of the README's results table, with A1 at 1 µA since D5 (58.3°, 58.2° and 56.5° at 0.5 µA; first measured 6.8° at tt, well below the hand estimate). |
 | V5 | With A3 and A4 inside the drawn block, the stb bench could not break their loops. | minor | A3's and A4's inverting inputs are pins of tcore (n3_inn, n4_inn), joined to n3 and n4 in the top level. | stability_gm1 and stability_gm2 rows, broken at those pins on the extracted core at every corner. |
 
