@@ -260,9 +260,10 @@ CI runs `.ci/run`, which installs the apt packages that a bare machine lacks and
 macro bench, their fingers joined by layout/merge.py) took 19 minutes 44 seconds of wall time and
 144 CPU-minutes (8575 s user, 82 s system) on 8 cores, with SIGNOFF PASS on all four; it is the
 run that the results table quotes. That is within the project's CI budget of 150 CPU-minutes and
-25 minutes, with little to spare: earlier runs of the same benches took more (commit 61b3f29: 185
-CPU-minutes and 25 minutes 49 seconds; commit c517393: 209 CPU-minutes and 28 minutes 50
-seconds), so the budget is met on this run, not on every run. Attempts so far: the configurations
+25 minutes, but not on every run: the next clean-clone run, of commit 8950a83 (documents only,
+the same figures), took 152 CPU-minutes (9048 s user, 84 s system) and 20 minutes 53 seconds,
+and earlier runs of the same benches took more (commit 61b3f29: 185 CPU-minutes and 25 minutes 49
+seconds; commit c517393: 209 CPU-minutes and 28 minutes 50 seconds). The CPU budget is unmet. Attempts so far: the configurations
 side by side; the drawn blocks' parallel fingers joined (a settle run 87 s instead of 135 s alone;
 the whole CI 263 CPU-minutes before, 192 after, at commit f11f717). Where the time goes (run of
 commit f11f717): settle 46 CPU-minutes over 29 runs, trim 40 over 41, cutoff 36 over 43, dc 29
